@@ -72,7 +72,12 @@ def measure_rows(where, code, full):
 
 
 def colbuf_range(where):
-    """Input range of the column buffer: DC sweep, slope within 1 % of unity."""
+    """Input range of the column buffer: DC sweep, slope within 1 % of unity.
+
+    The buffer here is a separate instance, so in a mismatch sample it has its
+    own draw, not the column's. The range's ends are set by headroom, which
+    mismatch moves by a few mV against margins of hundreds.
+    """
     lines = preamble(where, production=False) + [
         "vsup vdd 0 {vsup}",
         "ibias 0 ibias 1u",
@@ -104,7 +109,7 @@ def main():
     where = corner()
     search = trim(where)
     report("trim_code", search.code)
-    report("gain_untrimmed_db", search.measured[8])
+    report("gain_untrimmed_db", search.measured[8])  # the search always starts at code 8
     if not search.in_range:
         print(f"note: {search.note}")
 

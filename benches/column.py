@@ -7,8 +7,8 @@ from common import (CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, SLOT, ROWS, corner, ed
 from pappixelcolumn import measure
 
 # Before, with and after the input steps. The pseudo-resistor bias returns slowly
-# after FAST, over about 190 us, and the high-pass corner stays high until then,
-# so the first frames after reset are not read.
+# after FAST, over 160 us (ss_cold) to more than 260 us (ss_hot, ff_hot), and the
+# high-pass corner stays high until then, so the first frames are not read.
 FRAMES = (4, 5, 6)
 NOMINAL_GAIN_DB = 42.0
 CODE_GAIN_DB = {0: 20 * math.log10(2), 1: 20 * math.log10(4), 2: 20 * math.log10(8)}
