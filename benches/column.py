@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from common import (CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, SLOT, ROWS, corner, edge_time, ngspice, report, trim,
+from common import (CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, ROWS, SEQUENCER, SLOT, corner, edge_time, ngspice, report, trim,
                     whole_column)
 from pappixelcolumn import measure
 
@@ -117,7 +117,7 @@ def idle_power(wave, vsup):
 def run_code(where, code, gain_code):
     deck, saved = transient_deck(where, code, gain_code)
     folder = where.folder / f"gain{gain_code}"
-    ngspice.run(deck, folder, "column")
+    ngspice.run(deck, folder, "column", inputs=[SEQUENCER])
     return read_wave(folder, saved)
 
 

@@ -11,6 +11,7 @@ from pappixelcolumn.trim import find_code  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 ROWS = range(8)
+SEQUENCER = ROOT / "build" / "rtl" / "seq.vvp"  # copied into each whole-column run folder
 
 # Blocks that the signoff netlist does not carry; the pixel comes from it.
 OTHER_BLOCKS = ["prbias", "colline", "colbuf", "scamp", "preg", "bias", "drivers"]
@@ -182,6 +183,7 @@ def whole_column(where, code, gain_code, electrode_sources, ramp=None):
 
     electrode_sources holds one source line for each bath node. With ramp (a
     time), the supplies rise from zero over that time and RST_N follows at 90 %.
+    The deck is run with ngspice.run(..., inputs=[SEQUENCER]).
     """
     bits = code_bits(code)
     if ramp is None:
@@ -193,7 +195,7 @@ def whole_column(where, code, gain_code, electrode_sources, ramp=None):
     half = CLOCK_PERIOD / 2
     lines = preamble(where, production=False) + [
         f".include {ROOT}/blocks/pappixelcolumn.spice",
-        f'.model seq_cosim d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/seq.vvp"]',
+        f'.model seq_cosim d_cosim simulation="ivlng" sim_args=["{SEQUENCER.name}"]',
         f"vsup vdd 0 {supply}",
         f"vsupd vddd 0 {supply}",
         "ibias 0 ibias 1u",

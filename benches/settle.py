@@ -1,6 +1,6 @@
 import numpy as np
 
-from common import CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, SLOT, corner, edge_time, ngspice, report, whole_column
+from common import CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, SEQUENCER, SLOT, corner, edge_time, ngspice, report, whole_column
 from pappixelcolumn import measure
 
 CODE = 8
@@ -48,7 +48,7 @@ def main():
                "wrdata wave.txt " + " ".join(saved), ".endc"]
     deck = "\n".join(["* settling after a full-scale row step"] + lines + control + [".end", ""])
     folder = where.folder / "settle"
-    ngspice.run(deck, folder, "settle")
+    ngspice.run(deck, folder, "settle", inputs=[SEQUENCER])
     wave = measure.read_wrdata(folder / "wave.txt", ["adcp", "adcn"])
     time = wave["scale"]
     output = wave["adcp"] - wave["adcn"]  # the ADC's sampling array

@@ -1,6 +1,6 @@
 import numpy as np
 
-from common import CLOCK_PERIOD, ROWS, corner, ngspice, preamble, report, static_column, whole_column
+from common import CLOCK_PERIOD, ROWS, SEQUENCER, corner, ngspice, preamble, report, static_column, whole_column
 from pappixelcolumn import measure
 
 CODE = 8
@@ -37,7 +37,7 @@ def ramp_up(where):
                "wrdata wave.txt " + " ".join(saved), ".endc"]
     deck = "\n".join(["* start-up from the supply ramp"] + lines + control + [".end", ""])
     folder = where.folder / "ramp"
-    ngspice.run(deck, folder, "ramp")
+    ngspice.run(deck, folder, "ramp", inputs=[SEQUENCER])
     names = [f"p{index}" for index in range(len(probes))] + ["fast"]
     return measure.read_wrdata(folder / "wave.txt", names), len(probes)
 
