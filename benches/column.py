@@ -6,15 +6,23 @@ from common import (CLOCK_PERIOD, FIRST_SLOT_EDGE, FRAME, ROWS, SEQUENCER, SLOT,
                     whole_column)
 from pappixelcolumn import measure
 
-# Before, with and after the input steps. The pseudo-resistor bias returns slowly
-# after FAST, over 160 us (ss_cold) to more than 260 us (ss_hot, ff_hot), and the
-# high-pass corner stays high until then, so the first frames are not read.
-FRAMES = (4, 5, 6)
+READY_LIMIT = 200e-6
 NOMINAL_GAIN_DB = 42.0
 CODE_GAIN_DB = {0: 20 * math.log10(2), 1: 20 * math.log10(4), 2: 20 * math.log10(8)}
 PASS_DB = 3.0
 FULL_SCALE_AT_COL = 0.032
 PIXELS = [str(row) for row in ROWS] + ["r"]
+
+# FRAMES
+# Reading starts with the first frame that opens after the ready limit, so the
+# function row also proves the start-up figure. Each gain code takes three
+# frames, before, with and after a step, in one transient: the gain pins move
+# between the last sample of a frame and the next auto-zero. The input is a
+# square wave of one frame's period, so the middle code reads a step up to a
+# step down and its baseline is the frame between.
+FIRST_FRAME = next(frame for frame in range(16) if edge_time(FIRST_SLOT_EDGE + frame * FRAME) >= READY_LIMIT)
+CODE_FRAMES = {code: [FIRST_FRAME + 3 * code + offset for offset in range(3)] for code in CODE_GAIN_DB}
+LAST_FRAME = CODE_FRAMES[2][-1]
 
 
 def sample_time(frame, row):
@@ -29,24 +37,30 @@ def ladder(row):
 
 
 def electrode_source(row):
-    # each step follows the row's previous sample, so it has a whole frame to
+    # each level follows the row's previous sample, so it has a whole frame to
     # settle through the 8 kHz anti-alias filter
     points = [(0.0, 0.0)]
-    for frame, level in ((FRAMES[0], ladder(row)), (FRAMES[1], 0.0)):
+    for frame in range(FIRST_FRAME, LAST_FRAME):
+        level = ladder(row) if (frame - FIRST_FRAME) % 2 == 0 else 0.0
         start = sample_time(frame, row) + 1e-6
         points += [(start, points[-1][1]), (start + 1e-6, level)]
     text = " ".join(f"{time:.9e} {value:.9e}" for time, value in points)
     return f"vel{row} bath{row} 0 pwl({text})"
 
 
-def transient_deck(where, code, gain_code):
-    stop = sample_time(FRAMES[2], 7) + 2e-6
+def gain_changes():
+    """Each code from the end of the previous code's last frame."""
+    return [(sample_time(CODE_FRAMES[code][0] - 1, 7) + 0.2e-6, code) for code in (1, 2)]
+
+
+def transient_deck(where, code):
+    stop = sample_time(LAST_FRAME, 7) + 2e-6
     sources = [electrode_source(row) for row in ROWS]
     saved = ["v(smp)", "v(row2)", "v(row1)", "v(row0)", "v(adcp)", "v(adcn)", "i(vsup)"]
     saved += [f"v(e{row})" for row in ROWS]
     saved += [f"v(xdut.xcol.vddp{pixel})" for pixel in PIXELS]
     saved += [f"@r.xdut.xcol.rstub{pixel}[i]" for pixel in PIXELS]
-    lines = whole_column(where, code, gain_code, sources)
+    lines = whole_column(where, code, 0, sources, gain_changes=gain_changes())
     control = [
         ".control",
         "save " + " ".join(saved),
@@ -54,7 +68,7 @@ def transient_deck(where, code, gain_code):
         "wrdata wave.txt " + " ".join(saved),
         ".endc",
     ]
-    return "\n".join([f"* whole column, gain code {gain_code}"] + lines + control + [".end", ""]), saved
+    return "\n".join(["* whole column at every gain code"] + lines + control + [".end", ""]), saved
 
 
 def read_wave(folder, saved):
@@ -74,14 +88,14 @@ def samples(wave, vsup):
     return taken
 
 
-def row_gains(wave, vsup):
-    """Gain of each row's sampled step, or the reason it has none."""
+def row_gains(wave, vsup, frames):
+    """Gain of each row's sampled step in three frames, or the reason it has none."""
     time = wave["scale"]
     taken = samples(wave, vsup)
     gains = {}
     for row in ROWS:
         outputs, inputs = [], []
-        for frame in FRAMES:
+        for frame in frames:
             expected = sample_time(frame, row)
             near = [sample for sample in taken if abs(sample[0] - expected) < CLOCK_PERIOD]
             if len(near) != 1 or near[0][1] != row:
@@ -100,7 +114,7 @@ def row_gains(wave, vsup):
 def idle_power(wave, vsup):
     """Average powers over the frame before the steps: each pixel's from VDDP, the column's from VDD."""
     time = wave["scale"]
-    start = edge_time(FIRST_SLOT_EDGE + FRAMES[0] * FRAME)
+    start = edge_time(FIRST_SLOT_EDGE + FIRST_FRAME * FRAME)
     stop = start + FRAME * CLOCK_PERIOD
     pixel_uw = {}
     pixel_current = 0.0
@@ -114,23 +128,20 @@ def idle_power(wave, vsup):
     return pixel_uw, column_uw
 
 
-def run_code(where, code, gain_code):
-    deck, saved = transient_deck(where, code, gain_code)
-    folder = where.folder / f"gain{gain_code}"
-    ngspice.run(deck, folder, "column", inputs=[SEQUENCER])
-    return read_wave(folder, saved)
-
-
 def main():
     where = corner()
     search = trim(where)
     report("trim_code", search.code)
 
+    deck, saved = transient_deck(where, search.code)
+    folder = where.folder / "column"
+    ngspice.run(deck, folder, "column", inputs=[SEQUENCER])
+    wave = read_wave(folder, saved)
+
     passed = {row: True for row in ROWS}
-    for gain_code in (0, 1, 2):
-        wave = run_code(where, search.code, gain_code)
+    for gain_code, frames in CODE_FRAMES.items():
         expected = NOMINAL_GAIN_DB + CODE_GAIN_DB[gain_code]
-        for row, gain in row_gains(wave, where.vdd).items():
+        for row, gain in row_gains(wave, where.vdd, frames).items():
             if isinstance(gain, str):
                 print(f"note: gain code {gain_code}, row {row}: {gain}")
                 passed[row] = False
@@ -138,13 +149,12 @@ def main():
             report(f"row_gain_db_code{gain_code}", gain)
             if abs(gain - expected) > PASS_DB:
                 passed[row] = False
-        if gain_code == 0:
-            pixel_uw, column_uw = idle_power(wave, where.vdd)
-            for pixel in PIXELS[:-1]:
-                report("pixel_uw", pixel_uw[pixel])
-            report("reference_pixel_uw", pixel_uw["r"])
-            report("column_uw", column_uw)
 
+    pixel_uw, column_uw = idle_power(wave, where.vdd)
+    for pixel in PIXELS[:-1]:
+        report("pixel_uw", pixel_uw[pixel])
+    report("reference_pixel_uw", pixel_uw["r"])
+    report("column_uw", column_uw)
     report("rows_ok", sum(passed.values()))
 
 

@@ -178,12 +178,13 @@ def edge_time(edge):
     return CLOCK_PERIOD / 2 + edge * CLOCK_PERIOD
 
 
-def whole_column(where, code, gain_code, electrode_sources, ramp=None):
+def whole_column(where, code, gain_code, electrode_sources, ramp=None, gain_changes=()):
     """The macro with its sequencer, fed as on the tester.
 
     electrode_sources holds one source line for each bath node. With ramp (a
     time), the supplies rise from zero over that time and RST_N follows at 90 %.
-    The deck is run with ngspice.run(..., inputs=[SEQUENCER]).
+    gain_changes holds (time, code) pairs at which the gain pins move on from
+    gain_code. The deck is run with ngspice.run(..., inputs=[SEQUENCER]).
     """
     bits = code_bits(code)
     if ramp is None:
@@ -214,7 +215,13 @@ def whole_column(where, code, gain_code, electrode_sources, ramp=None):
     for bit, value in zip((3, 2, 1, 0), bits):
         lines += [f"vtrim{bit} trim{bit}_s 0 {{vsup*{value}}}", f"rtrim{bit} trim{bit}_s trim{bit} 50"]
     for bit in (1, 0):
-        lines += [f"vgain{bit} gain{bit}_s 0 {{vsup*{(gain_code >> bit) & 1}}}", f"rgain{bit} gain{bit}_s gain{bit} 50"]
+        level = (gain_code >> bit) & 1
+        points = [(0.0, level)]
+        for time, changed in gain_changes:
+            points += [(time, points[-1][1]), (time + 2e-9, (changed >> bit) & 1)]
+        wave = " ".join(f"{time:.9e} {{vsup*{value}}}" for time, value in points)
+        source = f"pwl({wave})" if gain_changes else f"{{vsup*{level}}}"
+        lines += [f"vgain{bit} gain{bit}_s 0 {source}", f"rgain{bit} gain{bit}_s gain{bit} 50"]
     lines += electrode_sources
     for row in ROWS:
         lines += electrode(row)
