@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -132,6 +133,64 @@ def settling_time(time, value, final, tolerance, start):
     if last == time.size - 1:
         raise NotSettled("the value has not settled by the end of the record")
     return float(time[last + 1] - start)
+
+
+@dataclass
+class SampledStep:
+    time: float  # from start until the array stays within tolerance of the reference
+    step: float  # the reference at the edge less the array's previous sample
+    error_after: float  # at start plus the given delay
+    error_held: float  # held sample less the reference's held sample
+    settled: bool  # within tolerance at the edge and when held
+
+
+def sampled_step(test, reference, start, edge, hold, tolerance, after, rising, minimum):
+    """Settling of a sampling array that tracks from start to edge and holds after it.
+
+    test and reference are (time, value) records of the same row, the reference
+    with the preceding row at the row's own level. The error is the difference
+    of the two at each instant, so a row whose own level still moves is not
+    counted as unsettled. A step smaller than minimum, or of the sign that
+    rising does not give, is an error.
+    """
+    test_time, test_value = _vectors(*test)
+    reference_time, reference_value = _vectors(*reference)
+    _ascending(test_time)
+    _ascending(reference_time)
+    if not start < start + after < edge < hold:
+        raise DataError("the instants must run start, start + after, edge, hold")
+    for time in (test_time, reference_time):
+        if not (time[0] <= start and hold <= time[-1]):
+            raise DataError("the window lies outside a record")
+
+    def error(at):
+        return np.interp(at, test_time, test_value) - np.interp(at, reference_time, reference_value)
+
+    step = float(np.interp(edge, reference_time, reference_value) - np.interp(start, test_time, test_value))
+    if (step > 0) != rising or abs(step) < minimum:
+        direction = "rising" if rising else "falling"
+        raise DataError(f"the step is {step:.4g} V, expected a {direction} one of at least {minimum:g} V")
+
+    # The held sample counts too: charge that the switch puts on the array
+    # when it opens is compared with the reference's.
+    inside = (test_time > start) & (test_time < edge)
+    time = np.concatenate(([start], test_time[inside], [edge]))
+    tracking = error(time)
+    error_held = float(error(hold))
+    settled = abs(tracking[-1]) <= tolerance and abs(error_held) <= tolerance
+    if settled:
+        taken = settling_time(time, tracking, 0.0, tolerance, start)
+    else:
+        taken = edge - start
+    return SampledStep(taken, step, float(error(start + after)), error_held, settled)
+
+
+def slowest(steps):
+    """Name and settling time of the slowest of named sampled steps."""
+    if not steps:
+        raise DataError("no steps to compare")
+    name = max(steps, key=lambda key: steps[key].time)
+    return name, steps[name].time
 
 
 # STABILITY

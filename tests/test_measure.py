@@ -249,3 +249,105 @@ def test_thermal_noise_of_ten_kilohm():
     value = measure.thermal_noise_rms(freq, np.full(100, 1e4), 300.0 - 273.15)
     assert value == pytest.approx(expected, rel=1e-9)
     assert 0.8e-6 < value < 0.9e-6
+
+
+# SAMPLED STEPS
+# An array tracks from 1 us (AMP) to 6.72 us (SMP falls) and holds after it.
+START, EDGE, HOLD = 1e-6, 6.72e-6, 6.9e-6
+STEP_TIME = np.linspace(0, 8e-6, 8001)
+
+
+def tracked(previous, final, tau, stored=0.0, held_shift=0.0, drift=0.0):
+    """Array voltage: the previous sample, then an exponential towards final plus a stored error.
+
+    drift (V/s) moves the final value itself, as a row whose level still settles.
+    """
+    target = final + stored + drift * (STEP_TIME - START)
+    moving = target + (previous - final - stored) * np.exp(-np.clip(STEP_TIME - START, 0, None) / tau)
+    value = np.where(STEP_TIME < START, previous, moving)
+    return np.where(STEP_TIME > EDGE, np.interp(EDGE, STEP_TIME, value) + held_shift, value)
+
+
+def sampled(test, reference, rising=True, minimum=1.0):
+    return measure.sampled_step(
+        (STEP_TIME, test), (STEP_TIME, reference), START, EDGE, HOLD, 1e-3, 5.4e-6, rising, minimum
+    )
+
+
+def test_sampled_step_known_answer():
+    result = sampled(tracked(-0.7, 0.7, 0.5e-6), tracked(0.7, 0.7, 0.5e-6))
+    assert result.time == pytest.approx(0.5e-6 * math.log(1400), abs=2e-9)
+    assert result.step == pytest.approx(1.4, abs=1e-6)
+    assert result.settled
+    assert result.error_after == pytest.approx(-1.4 * math.exp(-10.8), rel=0.01)
+
+
+def test_sampled_step_moving_level_is_not_an_error():
+    # 3 mV/us of drift on the row itself, in both records
+    result = sampled(tracked(-0.7, 0.7, 0.5e-6, drift=3e3), tracked(0.7, 0.7, 0.5e-6, drift=3e3))
+    assert result.time == pytest.approx(0.5e-6 * math.log(1400), abs=2e-9)
+    assert result.step == pytest.approx(1.4 + 3e3 * (EDGE - START), abs=1e-6)
+    assert result.error_held == pytest.approx(-1.4 * math.exp(-5.72 / 0.5), rel=0.01)
+
+
+def test_sampled_step_flat_stored_error_fails():
+    # 3 mV stored when AZ fell: flat through the whole tracking phase
+    result = sampled(tracked(-0.7, 0.7, 0.2e-6, stored=3e-3), tracked(0.7, 0.7, 0.2e-6))
+    assert not result.settled
+    assert result.time == pytest.approx(EDGE - START)
+    assert result.error_after == pytest.approx(3e-3, abs=1e-6)
+    assert result.error_held == pytest.approx(3e-3, abs=1e-6)
+
+
+def test_sampled_step_held_error_fails():
+    # tracks well, but the switch leaves 2 mV more on the test array than on the reference
+    result = sampled(tracked(-0.7, 0.7, 0.2e-6, held_shift=2e-3), tracked(0.7, 0.7, 0.2e-6))
+    assert not result.settled
+    assert result.error_after == pytest.approx(0.0, abs=1e-6)
+    assert result.error_held == pytest.approx(2e-3, abs=1e-6)
+
+
+def test_sampled_step_falling_sign():
+    result = sampled(tracked(0.7, -0.7, 0.5e-6), tracked(-0.7, -0.7, 0.5e-6), rising=False)
+    assert result.step == pytest.approx(-1.4, abs=1e-6)
+    assert result.time == pytest.approx(0.5e-6 * math.log(1400), abs=2e-9)
+
+
+def test_sampled_step_swapped_levels_raise():
+    with pytest.raises(DataError):
+        sampled(tracked(0.7, -0.7, 0.5e-6), tracked(-0.7, -0.7, 0.5e-6), rising=True)
+
+
+def test_sampled_step_without_a_full_step_raises():
+    # a column that passes no signal: every row at the same level
+    with pytest.raises(DataError):
+        sampled(tracked(-0.007, -0.0072, 0.5e-6), tracked(-0.007, -0.0072, 0.5e-6), rising=False)
+    with pytest.raises(DataError):
+        sampled(tracked(-0.35, 0.35, 0.5e-6), tracked(0.35, 0.35, 0.5e-6), minimum=1.0)
+    assert sampled(tracked(-0.35, 0.35, 0.5e-6), tracked(0.35, 0.35, 0.5e-6), minimum=0.5).settled
+
+
+def test_sampled_step_short_or_garbled_record_raises():
+    test = tracked(-0.7, 0.7, 0.5e-6)
+    reference = tracked(0.7, 0.7, 0.5e-6)
+    short = STEP_TIME < 6e-6
+    with pytest.raises(DataError):
+        measure.sampled_step((STEP_TIME[short], test[short]), (STEP_TIME, reference),
+                             START, EDGE, HOLD, 1e-3, 5.4e-6, True, 1.0)
+    with pytest.raises(DataError):
+        measure.sampled_step((STEP_TIME, test), (STEP_TIME, reference),
+                             START, HOLD, EDGE, 1e-3, 5.4e-6, True, 1.0)
+    garbled = reference.copy()
+    garbled[3000] = np.nan
+    with pytest.raises(DataError):
+        sampled(test, garbled)
+
+
+def test_slowest_in_either_order():
+    fast = sampled(tracked(-0.7, 0.7, 0.3e-6), tracked(0.7, 0.7, 0.3e-6))
+    slow = sampled(tracked(-0.7, 0.7, 0.6e-6), tracked(0.7, 0.7, 0.6e-6))
+    assert measure.slowest({"a": fast, "b": slow}) == ("b", slow.time)
+    assert measure.slowest({"b": slow, "a": fast}) == ("b", slow.time)
+    assert measure.slowest({"a": slow, "b": fast}) == ("a", slow.time)
+    with pytest.raises(DataError):
+        measure.slowest({})
