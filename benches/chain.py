@@ -1,22 +1,55 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
-from common import ROWS, corner, ngspice, preamble, report, static_column, trim
+from common import (
+    COLUMN_DRIVE_ON, COLUMN_RAMP_TIME, NO_ROW, PRODUCTION_TEMP, PRODUCTION_VDD, ROWS,
+    corner, ngspice, preamble, report, static_column, trim,
+)
 from pappixelcolumn import measure
 
 GAIN_WINDOW_DB = (37.0, 47.0)
 IN_BAND_FULL_SCALE_V = 0.032
+RANGE_STEP_V = 0.01
+RAMP_POINTS = 200
+RAMP_AGREEMENT_V = 0.02
+DRAW_TOLERANCE_UV = 20.0  # solvers agree within 1 uV, another draw differs by mV
+
+
+@dataclass
+class ChainResult:
+    rows: list
+    production_offset_v: float
+    buffer_range_v: tuple
 
 
 def measure_rows(where, code, full):
     """Operating point, AC sweep and noise of every row at the corner.
 
     Without full only the operating point and the 1 kHz gain are taken, which
-    is all that a mismatch sample's in_range needs.
+    is all that a mismatch sample's in_range needs. The deck also takes COLB -
+    REFL at 27 C and 1.8 V as the trim deck does, and sweeps the column's own
+    buffer for its input range, so that every figure comes from one draw.
     """
     sweep = "ac dec 20 0.01 200k" if full else "ac lin 1 1000 1000"
-    control = [".control"]
+
+    # SAME POINT AS THE TRIM DECK
+    # option temp holds until the next reset, which goes back to the header's .temp.
+    control = [
+        ".control",
+        f"alterparam vsup={PRODUCTION_VDD:g}",
+        "alterparam stimon=1",
+        "reset",
+        f"option temp={PRODUCTION_TEMP:g}",
+        "op",
+        "let offset = v(xcol.colb) - v(xcol.refl)",
+        "echo RESULT production_colb_refl $&offset",
+        f"alterparam vsup={where.vdd}",
+        "alterparam stimon=0",
+    ]
+
+    # ROWS
     for row in ROWS:
         control += [
             f"alterparam row={row}",
@@ -37,14 +70,38 @@ def measure_rows(where, code, full):
             control += [
                 f"wrdata ac{row}.txt h",
                 f"noise v(xcol.colb) vel{row} dec 20 200 10k",
-                f"wrdata noise{row}.txt noise{2 * row + 1}.onoise_spectrum",
+                "setplot previous",  # the spectrum; plot numbers depend on every analysis before
+                f"wrdata noise{row}.txt onoise_spectrum",
             ]
-    control.append(".endc")
+
+    # BUFFER INPUT RANGE
+    # Every row is deselected and COL follows the slow ramp of vcoldrive. A DC
+    # sweep of the whole column needs gmin stepping at every point, about 5 min;
+    # a ramp of 10 ms gives the same range as one of 30 ms, so it is quasi-static.
+    step = COLUMN_RAMP_TIME / RAMP_POINTS
+    control += [
+        f"alterparam row={NO_ROW}",
+        f"alterparam rcoldrive={COLUMN_DRIVE_ON}",
+        "reset",
+        f"tran {step:g} {2 * COLUMN_RAMP_TIME:g} 0 {step:g}",
+        "wrdata range.txt v(xcol.col) v(xcol.colb)",
+        ".endc",
+    ]
+
     lines = preamble(where, production=False, noise=full) + static_column(code, stimulus=False) + control
     deck = "\n".join(["* chain at the corner"] + lines + [".end", ""])
     folder = where.folder / "chain"
     output = ngspice.run(deck, folder, "rows")
-    found = ngspice.results(output, ["col", "colb_refl", "inv1"] + ([] if full else ["gain"]))
+    temperatures = ngspice.analysis_temperatures(output)
+    if abs(temperatures[0] - PRODUCTION_TEMP) > 1e-6 or any(abs(t - where.temp) > 1e-6 for t in temperatures[1:]):
+        raise ngspice.SimulationError(
+            f"analyses ran at {sorted(set(temperatures))} C, expected {PRODUCTION_TEMP} C first and then {where.temp} C"
+        )
+    names = ["production_colb_refl", "col", "colb_refl", "inv1"] + ([] if full else ["gain"])
+    found = ngspice.results(output, names)
+    if len(found["production_colb_refl"]) != 1 or any(len(found[name]) != len(ROWS) for name in names[1:]):
+        raise ngspice.SimulationError("the chain deck printed a wrong number of results")
+
     rows = []
     for row in ROWS:
         levels = {
@@ -68,34 +125,13 @@ def measure_rows(where, code, full):
             hpf_hz=measure.corner_below(freq, gain_db, 1000.0),
             noise_uvrms=1e6 * measure.band_noise(noise["scale"], noise["onoise"], gain_at_noise),
         ))
-    return rows
 
-
-def colbuf_range(where):
-    """Input range of the column buffer: DC sweep, slope within 1 % of unity.
-
-    The buffer here is a separate instance, so in a mismatch sample it has its
-    own draw, not the column's. The range's ends are set by headroom, which
-    mismatch moves by a few mV against margins of hundreds.
-    """
-    lines = preamble(where, production=False) + [
-        "vsup vdd 0 {vsup}",
-        "ibias 0 ibias 1u",
-        "rbias ibias 0 100meg",
-        "xbias ibias nb pb pba vdd 0 bias",
-        "vin in 0 0.5",
-        "xbuf in out nb vdd 0 colbuf",
-        "cload out 0 2p",
-        ".control",
-        "dc vin 0 1.2 0.01",
-        "wrdata sweep.txt v(out)",
-        ".endc",
-    ]
-    deck = "\n".join(["* column buffer input range"] + lines + [".end", ""])
-    folder = where.folder / "range"
-    ngspice.run(deck, folder, "sweep")
-    sweep = measure.read_wrdata(folder / "sweep.txt", ["out"])
-    return measure.unity_range(sweep["scale"], sweep["out"])
+    # slope of COLB against COL itself, so the drop across rcoldrive does not count
+    ramp = measure.read_wrdata(folder / "range.txt", ["col", "colb"])
+    buffer_range = measure.ramp_range(
+        ramp["scale"], ramp["col"], ramp["colb"], COLUMN_RAMP_TIME, RANGE_STEP_V, RAMP_AGREEMENT_V
+    )
+    return ChainResult(rows, found["production_colb_refl"][0], buffer_range)
 
 
 def electrode_noise_uvrms(temp_c):
@@ -107,19 +143,27 @@ def electrode_noise_uvrms(temp_c):
 
 def main():
     where = corner()
-    search = trim(where)
+    trim_offsets = {}
+    search = trim(where, trim_offsets)
     report("trim_code", search.code)
     report("gain_untrimmed_db", search.measured[8])  # the search always starts at code 8
     if not search.in_range:
         print(f"note: {search.note}")
 
-    low, high = colbuf_range(where)
+    # a mismatch sample only needs in_range; the corner's nominal run takes every figure
+    full = where.sample is None
+    result = measure_rows(where, search.code, full)
+    low, high = result.buffer_range_v
     report("colbuf_low_v", low)
     report("colbuf_high_v", high)
 
-    # a mismatch sample only needs in_range; the corner's nominal run takes every figure
-    full = where.sample is None
-    rows = measure_rows(where, search.code, full)
+    # one draw in the trim and the measurement
+    report("offset_trim_deck_mv", 1000.0 * trim_offsets[search.code])
+    report("offset_chain_deck_mv", 1000.0 * result.production_offset_v)
+    report("draw_difference_uv", measure.draw_difference_uv(
+        trim_offsets[search.code], result.production_offset_v, DRAW_TOLERANCE_UV))
+
+    rows = result.rows
     names = ["gain_1k_db", "col_v", "offset_mv", "inv1_out_minus_in_mv"]
     if full:
         names += ["gain_5k_rel_db", "f3db_upper_khz", "noise_uvrms", "hpf_hz"]

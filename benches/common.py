@@ -18,6 +18,10 @@ OTHER_BLOCKS = ["prbias", "colline", "colbuf", "scamp", "preg", "bias", "drivers
 # Gain rises with VDDP, which rises with the trim code.
 GAIN_RISES_WITH_CODE = True
 
+# production test conditions of the trim
+PRODUCTION_TEMP = 27.0
+PRODUCTION_VDD = 1.8
+
 
 @dataclass
 class Corner:
@@ -63,7 +67,7 @@ def preamble(where, production, noise=False):
     lines = [f"* {where.name}", f".include {where.header}", f".option gmin=1e-15{solver}"]
     if production:
         # the last .temp card wins in ngspice, so this overrides the header's
-        lines += [".temp 27", ".param vsup=1.8"]
+        lines += [f".temp {PRODUCTION_TEMP:g}", f".param vsup={PRODUCTION_VDD:g}"]
     else:
         lines += [f".param vsup={where.vdd}"]
     lines.append(f".include {where.netlist}")
@@ -91,17 +95,28 @@ def electrode(row):
     ]
 
 
+# COL drive for the buffer's input-range sweep
+# Every deck of a sample carries it, so that the trim and the measurement see one
+# mismatch draw. Off, it draws under a picoampere from the line. Its ramp runs
+# only in a transient, from 0 V to the supply and back.
+COLUMN_DRIVE_OFF = "1e12"
+COLUMN_DRIVE_ON = "1k"
+COLUMN_RAMP_TIME = 10e-3
+NO_ROW = 8
+
+
 def static_column(code, stimulus, gain_code=2):
     """The column with its driver inputs held: row select by the parameter row.
 
     With stimulus the AC input is on STIM with STIM_EN set, otherwise on every
-    electrode's bath.
+    electrode's bath. Row NO_ROW deselects every row, and rcoldrive at
+    COLUMN_DRIVE_ON hands COL to the source vcoldrive.
     """
     t3, t2, t1, t0 = code_bits(code)
     gain1, gain0 = (gain_code >> 1) & 1, gain_code & 1
     on = int(bool(stimulus))
     lines = [
-        f".param row=0 acel={1 - on} acstim={on} stimon={on}",
+        f".param row=0 acel={1 - on} acstim={on} stimon={on} rcoldrive={COLUMN_DRIVE_OFF}",
         "vsup vdd 0 {vsup}",
         "vsupd vddd 0 {vsup}",
         "ibias 0 ibias 1u",
@@ -130,12 +145,14 @@ def static_column(code, stimulus, gain_code=2):
         "+ outp outn smp row2 row1 row0 frame vdd vddd 0",
         "+ sel7_i sel6_i sel5_i sel4_i sel3_i sel2_i sel1_i sel0_i pch_i prst_i fast_i az_i amp_i smp_i",
         "+ ts3_i ts2_i ts1_i ts0_i row2_i row1_i row0_i frame_i column",
+        f"vcoldrive coldrive_s 0 dc 0 pwl(0 0 {COLUMN_RAMP_TIME:g} {{vsup}} {2 * COLUMN_RAMP_TIME:g} 0)",
+        "rcoldrive coldrive_s xcol.col {rcoldrive} noisy=0",
     ]
     return lines
 
 
 # PRODUCTION TRIM
-def production_gain(where, code):
+def production_gain(where, code, offsets=None):
     """Median over the rows of the 1 kHz gain, STIM driven, at 27 C and 1.8 V.
 
     One operating point serves all rows: each row's gain is its pixel's own gain
@@ -143,8 +160,17 @@ def production_gain(where, code):
     and the column buffer. The followers differ between rows only by mismatch,
     and an operating point for every row would make the trim search eight times
     slower. The chain's measurement at the corner takes every row on its own.
+
+    offsets, a dict, receives COLB - REFL (V) with row 0 selected under the code.
     """
-    control = [".control", "ac lin 1 1000 1000", "let tail = abs(v(xcol.colb)/v(xcol.xpix0.aa))"]
+    control = [
+        ".control",
+        "op",
+        "let offset = v(xcol.colb) - v(xcol.refl)",
+        "echo RESULT colb_refl $&offset",
+        "ac lin 1 1000 1000",
+        "let tail = abs(v(xcol.colb)/v(xcol.xpix0.aa))",
+    ]
     for row in ROWS:
         control += [
             f"let gain = db(abs(v(xcol.xpix{row}.aa)/v(e{row})) * tail)",
@@ -154,15 +180,20 @@ def production_gain(where, code):
     lines = preamble(where, production=True) + static_column(code, stimulus=True)
     deck = "\n".join(["* production trim measurement"] + lines + control + [".end", ""])
     output = ngspice.run(deck, where.folder / "trim", f"code{code}")
-    gains = ngspice.results(output, ["gain"])["gain"]
+    found = ngspice.results(output, ["gain", "colb_refl"])
+    gains = found["gain"]
     if len(gains) != len(ROWS):
         raise ngspice.SimulationError(f"code {code}: {len(gains)} row gains instead of {len(ROWS)}")
+    if len(found["colb_refl"]) != 1:
+        raise ngspice.SimulationError(f"code {code}: {len(found['colb_refl'])} operating points instead of 1")
+    if offsets is not None:
+        offsets[code] = found["colb_refl"][0]
     return statistics.median(gains)
 
 
-def trim(where):
+def trim(where, offsets=None):
     """The production search, at 27 C and 1.8 V with the corner's process."""
-    return find_code(lambda code: production_gain(where, code), rising=GAIN_RISES_WITH_CODE)
+    return find_code(lambda code: production_gain(where, code, offsets), rising=GAIN_RISES_WITH_CODE)
 
 
 # WHOLE COLUMN WITH ITS SEQUENCER

@@ -160,6 +160,24 @@ def phase_margin(freq, loop_gain):
     return 180.0 + phase_at
 
 
+# MISMATCH DRAW
+def draw_difference_uv(first, second, tolerance_uv):
+    """Difference in uV between one level (V) taken in two decks of a sample.
+
+    Under one mismatch draw the decks agree to the solver's tolerance, so a
+    larger difference means that they drew different devices.
+    """
+    values = [first, second, tolerance_uv]
+    if any(isinstance(x, bool) or not isinstance(x, (int, float)) for x in values):
+        raise DataError(f"levels must be numbers: {values!r}")
+    if not all(math.isfinite(x) for x in values) or tolerance_uv <= 0:
+        raise DataError(f"levels must be finite and the tolerance positive: {values!r}")
+    difference = 1e6 * (second - first)
+    if abs(difference) > tolerance_uv:
+        raise DataError(f"the decks differ by {difference:.1f} uV, more than {tolerance_uv} uV: not one draw")
+    return difference
+
+
 # INPUT RANGE
 def unity_range(vin, vout, tolerance=0.01):
     """Widest input interval over which a buffer's slope stays within tolerance of one."""
@@ -179,6 +197,34 @@ def unity_range(vin, vout, tolerance=0.01):
     if best is None:
         raise DataError("the slope is never within tolerance of unity")
     return float(vin[best[0]]), float(vin[best[1]])
+
+
+def ramp_range(time, vin, vout, turn, step, agreement, tolerance=0.01):
+    """Input range of a buffer from a slow ramp that rises until turn and falls back.
+
+    Each half is resampled on a grid of step volts of its input and gives its
+    own unity_range, and the narrower ends of the two are returned. Halves that
+    differ by more than agreement volts mean the ramp was too fast to be taken
+    as a DC sweep.
+    """
+    time, vin, vout = _vectors(time, vin, vout)
+    _ascending(time)
+    if not time[0] < turn < time[-1]:
+        raise DataError("the turn of the ramp lies outside the record")
+    if not step > 0 or not agreement > 0:
+        raise DataError("step and agreement must be positive")
+    halves = []
+    for part in (time <= turn, time >= turn):
+        x, y = vin[part], vout[part]
+        if x[-1] < x[0]:
+            x, y = x[::-1], y[::-1]
+        _ascending(x)
+        grid = np.arange(x[0], x[-1], step)
+        halves.append(unity_range(grid, np.interp(grid, x, y), tolerance))
+    (rise_low, rise_high), (fall_low, fall_high) = halves
+    if abs(rise_low - fall_low) > agreement or abs(rise_high - fall_high) > agreement:
+        raise DataError(f"rising {halves[0]} and falling {halves[1]} ramps disagree by more than {agreement} V")
+    return max(rise_low, fall_low), min(rise_high, fall_high)
 
 
 # WAVEFORMS

@@ -19,6 +19,7 @@ FATAL = re.compile(
 )
 
 RESULT = re.compile(r"^RESULT\s+(\S+)\s+(\S+)\s*$", re.MULTILINE)
+TEMPERATURE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
 
 
 class SimulationError(RuntimeError):
@@ -63,4 +64,15 @@ def results(output, names=None):
     for name in names or ():
         if name not in found:
             raise SimulationError(f"the run printed no result {name}")
+    return found
+
+
+def analysis_temperatures(output):
+    """Temperatures (C) of the analyses in a log, in the order they ran."""
+    try:
+        found = [float(text) for text in TEMPERATURE.findall(output)]
+    except ValueError:
+        raise SimulationError("an analysis temperature in the log is not a number") from None
+    if not found:
+        raise SimulationError("the log names no analysis temperature")
     return found

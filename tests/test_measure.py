@@ -160,6 +160,24 @@ def test_read_wrdata_wrong_columns(tmp_path):
         measure.read_wrdata(path, ["a", "b"])
 
 
+# MISMATCH DRAW
+def test_draw_difference_known_answer_and_sign():
+    assert measure.draw_difference_uv(0.003, 0.003004, 10.0) == pytest.approx(4.0, abs=1e-6)
+    assert measure.draw_difference_uv(0.003004, 0.003, 10.0) == pytest.approx(-4.0, abs=1e-6)
+
+
+def test_draw_difference_over_tolerance_raises_in_either_order():
+    for first, second in ((0.0029, 0.0031), (0.0031, 0.0029)):
+        with pytest.raises(DataError):
+            measure.draw_difference_uv(first, second, 100.0)
+
+
+def test_draw_difference_missing_or_garbled_raises():
+    for first, second, tolerance in ((None, 0.003, 10.0), (0.003, math.nan, 10.0), ("3m", 0.003, 10.0), (0.003, 0.003, 0.0)):
+        with pytest.raises(DataError):
+            measure.draw_difference_uv(first, second, tolerance)
+
+
 # INPUT RANGE
 def clipped_buffer(vin, low, high):
     # unity in the middle, compressing smoothly towards each rail
@@ -189,6 +207,42 @@ def test_unity_range_of_a_gain_of_two_raises():
     vin = np.linspace(0.0, 1.0, 101)
     with pytest.raises(DataError):
         measure.unity_range(vin, 2 * vin)
+
+
+def ramp_record(low, high, lag=0.0):
+    """A buffer clipped outside low to high, ramped 0 to 1.5 V and back; lag shifts the falling half."""
+    time = np.linspace(0.0, 20e-3, 801)
+    vin = np.where(time <= 10e-3, time / 10e-3, 2 - time / 10e-3) * 1.5
+    falling = time > 10e-3
+    vout = np.where(falling, clipped_buffer(vin, low + lag, high + lag), clipped_buffer(vin, low, high))
+    return time, vin, vout
+
+
+def test_ramp_range_known_answer():
+    low, high = measure.ramp_range(*ramp_record(0.1, 1.1), turn=10e-3, step=0.01, agreement=0.02)
+    assert low == pytest.approx(0.1, abs=0.012)
+    assert high == pytest.approx(1.1, abs=0.012)
+
+
+def test_ramp_range_takes_the_narrower_half_in_either_direction():
+    for lag in (0.01, -0.01):
+        low, high = measure.ramp_range(*ramp_record(0.1, 1.1, lag), turn=10e-3, step=0.005, agreement=0.02)
+        assert low == pytest.approx(0.1 + max(lag, 0), abs=0.007)
+        assert high == pytest.approx(1.1 + min(lag, 0), abs=0.007)
+
+
+def test_ramp_range_halves_that_disagree_raise():
+    with pytest.raises(DataError):
+        measure.ramp_range(*ramp_record(0.1, 1.1, 0.1), turn=10e-3, step=0.01, agreement=0.02)
+
+
+def test_ramp_range_missing_turn_or_garbled_raises():
+    time, vin, vout = ramp_record(0.1, 1.1)
+    with pytest.raises(DataError):
+        measure.ramp_range(time, vin, vout, turn=30e-3, step=0.01, agreement=0.02)
+    vout[100] = math.nan
+    with pytest.raises(DataError):
+        measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, agreement=0.02)
 
 
 # WAVEFORMS
