@@ -209,40 +209,43 @@ def test_unity_range_of_a_gain_of_two_raises():
         measure.unity_range(vin, 2 * vin)
 
 
-def ramp_record(low, high, lag=0.0):
-    """A buffer clipped outside low to high, ramped 0 to 1.5 V and back; lag shifts the falling half."""
+def ramp_record(low, high):
+    """A buffer clipped outside low to high, ramped from 0 to 1.5 V and back."""
     time = np.linspace(0.0, 20e-3, 801)
     vin = np.where(time <= 10e-3, time / 10e-3, 2 - time / 10e-3) * 1.5
-    falling = time > 10e-3
-    vout = np.where(falling, clipped_buffer(vin, low + lag, high + lag), clipped_buffer(vin, low, high))
-    return time, vin, vout
+    return time, vin, clipped_buffer(vin, low, high)
 
 
 def test_ramp_range_known_answer():
-    low, high = measure.ramp_range(*ramp_record(0.1, 1.1), turn=10e-3, step=0.01, agreement=0.02)
+    low, high = measure.ramp_range(*ramp_record(0.1, 1.1), turn=10e-3, step=0.01, hysteresis=1e-3)
     assert low == pytest.approx(0.1, abs=0.012)
     assert high == pytest.approx(1.1, abs=0.012)
 
 
-def test_ramp_range_takes_the_narrower_half_in_either_direction():
-    for lag in (0.01, -0.01):
-        low, high = measure.ramp_range(*ramp_record(0.1, 1.1, lag), turn=10e-3, step=0.005, agreement=0.02)
-        assert low == pytest.approx(0.1 + max(lag, 0), abs=0.007)
-        assert high == pytest.approx(1.1 + min(lag, 0), abs=0.007)
+def test_ramp_range_lag_outside_the_range_passes_in_either_direction():
+    for lag in (0.05, -0.05):
+        time, vin, vout = ramp_record(0.1, 1.1)
+        falling = (time > 10e-3) & ((vin < 0.05) | (vin > 1.3))
+        vout = vout + np.where(falling, lag, 0.0)
+        low, high = measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
+        assert (low, high) == pytest.approx((0.1, 1.1), abs=0.012)
 
 
-def test_ramp_range_halves_that_disagree_raise():
-    with pytest.raises(DataError):
-        measure.ramp_range(*ramp_record(0.1, 1.1, 0.1), turn=10e-3, step=0.01, agreement=0.02)
+def test_ramp_range_lag_inside_the_range_raises_in_either_direction():
+    for lag in (0.005, -0.005):
+        time, vin, vout = ramp_record(0.1, 1.1)
+        vout = vout + np.where(time > 10e-3, lag, 0.0)
+        with pytest.raises(DataError):
+            measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
 
 
 def test_ramp_range_missing_turn_or_garbled_raises():
     time, vin, vout = ramp_record(0.1, 1.1)
     with pytest.raises(DataError):
-        measure.ramp_range(time, vin, vout, turn=30e-3, step=0.01, agreement=0.02)
+        measure.ramp_range(time, vin, vout, turn=30e-3, step=0.01, hysteresis=1e-3)
     vout[100] = math.nan
     with pytest.raises(DataError):
-        measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, agreement=0.02)
+        measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
 
 
 # WAVEFORMS
