@@ -164,12 +164,20 @@ def main():
         trim_offsets[search.code], result.production_offset_v, DRAW_TOLERANCE_UV))
 
     rows = result.rows
-    names = ["gain_1k_db", "col_v", "offset_mv", "inv1_out_minus_in_mv"]
+    names = ["gain_1k_db", "col_v", "inv1_out_minus_in_mv"]
     if full:
         names += ["gain_5k_rel_db", "f3db_upper_khz", "noise_uvrms", "hpf_hz"]
     for name in names:
         for row in rows:
             report(name, row[name])
+    for row in rows:
+        report("row_offset_mv", row["offset_mv"])
+
+    # A statistic over samples takes one value a sample, so each sample gives
+    # the offset of one row, the next row in turn.
+    offset_row = (where.sample or 0) % len(ROWS)
+    report("offset_row", offset_row)
+    report("offset_mv", rows[offset_row]["offset_mv"])
 
     inside = all(
         GAIN_WINDOW_DB[0] <= row["gain_1k_db"] <= GAIN_WINDOW_DB[1]
