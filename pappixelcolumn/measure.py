@@ -219,6 +219,24 @@ def phase_margin(freq, loop_gain):
     return 180.0 + phase_at
 
 
+# MISMATCH DRAW
+def draw_difference_uv(first, second, tolerance_uv):
+    """Difference in uV between one level (V) taken in two decks of a sample.
+
+    Under one mismatch draw the decks agree to the solver's tolerance, so a
+    larger difference means that they drew different devices.
+    """
+    values = [first, second, tolerance_uv]
+    if any(isinstance(x, bool) or not isinstance(x, (int, float)) for x in values):
+        raise DataError(f"levels must be numbers: {values!r}")
+    if not all(math.isfinite(x) for x in values) or tolerance_uv <= 0:
+        raise DataError(f"levels must be finite and the tolerance positive: {values!r}")
+    difference = 1e6 * (second - first)
+    if abs(difference) > tolerance_uv:
+        raise DataError(f"the decks differ by {difference:.1f} uV, more than {tolerance_uv} uV: not one draw")
+    return difference
+
+
 # INPUT RANGE
 def unity_range(vin, vout, tolerance=0.01):
     """Widest input interval over which a buffer's slope stays within tolerance of one."""
@@ -238,6 +256,38 @@ def unity_range(vin, vout, tolerance=0.01):
     if best is None:
         raise DataError("the slope is never within tolerance of unity")
     return float(vin[best[0]]), float(vin[best[1]])
+
+
+def ramp_range(time, vin, vout, turn, step, hysteresis, tolerance=0.01):
+    """Input range of a buffer from a slow ramp that rises until turn and falls back.
+
+    Both halves are resampled on one grid of step volts of the input, and the
+    range is taken from their mean. Inside that range the halves must agree
+    within hysteresis volts, or the ramp was too fast to stand for a DC sweep.
+    """
+    time, vin, vout = _vectors(time, vin, vout)
+    _ascending(time)
+    if not time[0] < turn < time[-1]:
+        raise DataError("the turn of the ramp lies outside the record")
+    if not step > 0 or not hysteresis > 0:
+        raise DataError("step and hysteresis must be positive")
+    halves = []
+    for part in (time <= turn, time >= turn):
+        x, y = vin[part], vout[part]
+        if x[-1] < x[0]:
+            x, y = x[::-1], y[::-1]
+        _ascending(x)
+        halves.append((x, y))
+    grid = np.arange(max(x[0] for x, _ in halves), min(x[-1] for x, _ in halves), step)
+    if grid.size < 2:
+        raise DataError("the rising and falling halves share no input range")
+    rising, falling = (np.interp(grid, x, y) for x, y in halves)
+    low, high = unity_range(grid, (rising + falling) / 2, tolerance)
+    inside = (grid >= low) & (grid <= high)
+    gap = float(np.max(np.abs(rising - falling)[inside]))
+    if gap > hysteresis:
+        raise DataError(f"rising and falling ramps differ by {gap:.3g} V inside the range, more than {hysteresis} V")
+    return low, high
 
 
 # WAVEFORMS
