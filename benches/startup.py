@@ -5,9 +5,12 @@ from pappixelcolumn import measure
 
 CODE = 8
 RAMP = 10e-6
-WINDOW = 400e-6  # longer than the 200 us limit and the pseudo-resistor bias's return
+# The window ends one frame past the 200 us limit, so every row is selected
+# once more after it. Later drift is set by the high-pass corner (5 ms or more).
+WINDOW = 300e-6
 VDDP_TOLERANCE = 0.01
 AA_TOLERANCE = 5e-3
+VPR_TOLERANCE = 5e-3
 AA_NODE = "aa"  # the anti-alias node inside each pixel
 PIXELS = [f"xpix{row}" for row in ROWS] + ["xpref"]
 PROBES = ["vddp"] + [f"{pixel}.{AA_NODE}" for pixel in PIXELS] + ["vpr"]  # inside the column
@@ -42,19 +45,14 @@ def ramp_up(where):
     return measure.read_wrdata(folder / "wave.txt", names), len(probes)
 
 
-def settled_at(time, value, final, tolerance):
-    """Time after which value stays within tolerance of final, or None.
+def clock_samples(time, value):
+    """The value in the middle of every clock's high phase.
 
-    The value is read in the middle of every clock's high phase. The row
-    follower kicks its anti-alias node for a few ns at each clock edge that
-    selects it, and a pixel is read well away from those edges.
+    The row follower kicks its anti-alias node for a few ns at each clock edge
+    that selects it, and a pixel is read well away from those edges.
     """
     instants = np.arange(0.75 * CLOCK_PERIOD, time[-1], CLOCK_PERIOD)
-    values = np.interp(instants, time, value)
-    try:
-        return instants[0] + measure.settling_time(instants, values, final, tolerance, instants[0])
-    except measure.NotSettled:
-        return None
+    return instants, np.interp(instants, time, value)
 
 
 def main():
@@ -63,30 +61,36 @@ def main():
     wave, count = ramp_up(where)
     time = wave["scale"]
 
-    # VDDP and every anti-alias node, the reference pixel's too
-    ready = 0.0
-    settled = True
-    for index in range(count - 1):
-        tolerance = VDDP_TOLERANCE * finals[0] if index == 0 else AA_TOLERANCE
-        moment = settled_at(time, wave[f"p{index}"], finals[index], tolerance)
-        if moment is None:
-            settled = False
-            print(f"note: probe {index} is not within tolerance at {WINDOW * 1e6:.0f} us")
+    # VDDP, every anti-alias node (the reference pixel's too) and VPR
+    traces = []
+    for index, probe in enumerate(PROBES):
+        if probe == "vddp":
+            tolerance = VDDP_TOLERANCE * finals[index]
+        elif probe == "vpr":
+            tolerance = VPR_TOLERANCE
         else:
-            ready = max(ready, moment)
-    report("ready_us", (ready if settled else WINDOW) * 1e6)
+            tolerance = AA_TOLERANCE
+        instants, values = clock_samples(time, wave[f"p{index}"])
+        traces.append((probe, values, finals[index], tolerance))
+    try:
+        ready, last = measure.latest_settling(instants, traces)
+        print(f"ready is set by {last}")
+        report("ready_us", ready * 1e6)
+    except measure.NotSettled as error:
+        # the window is longer than the limit, so this figure fails the row
+        print(f"note: {error} at {WINDOW * 1e6:.0f} us")
+        report("ready_us", WINDOW * 1e6)
 
     # the high-pass corner is back to normal once VPR is
-    vpr = settled_at(time, wave[f"p{count - 1}"], finals[count - 1], AA_TOLERANCE)
-    if vpr is None:
-        print(f"note: VPR is not within {AA_TOLERANCE * 1e3:g} mV of its final value at {WINDOW * 1e6:.0f} us")
-    else:
+    try:
+        vpr = measure.latest_settling(instants, traces[-1:])[0]
         report("vpr_settled_us", vpr * 1e6)
+    except measure.NotSettled:
+        print(f"note: VPR is not within {VPR_TOLERANCE * 1e3:g} mV of its final value at {WINDOW * 1e6:.0f} us")
 
     ends = measure.crossings(time, wave["fast"], 0.5 * where.vdd, rising=False)
     if not ends:
-        print("note: FAST never ended within the window")
-        return
+        raise SystemExit("FAST never ended within the window")
     fast_end = ends[0]
     report("fast_end_us", fast_end * 1e6)
     report("vddp_error_at_fast_end_uv", 1e6 * (np.interp(fast_end, time, wave["p0"]) - finals[0]))

@@ -9,17 +9,26 @@ XREP3 VM VDDP VSS prbias_rep
 XREP4 VM VDDP VSS prbias_rep
 
 * NORMAL LEVEL
-* The loop sets VPR + VSG(A) + VSG(B) = VM + VSG(B2). All chain devices are
+* The loop sets VPRL + VSG(A) + VSG(B) = VM + VSG(B2). All chain devices are
 * followers in their own wells with the pseudo-resistor's unit width, so the
 * pseudo-resistor density equals d(A) d(B) / d(B2), about 2e-13 A per square.
 XCUR NB A B B2 T VDD VSS prbias_cur
-XCHAIN VPR VM A B B2 VSS prbias_chain
-XOTA B2 B T VPR VDD VSS prbias_ota
-XCC VPR VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1 ; 0.8 pF sets the return slew with the 3 nA tail
+XCHAIN VPRL VM A B B2 VSS prbias_chain
+XOTA B2 BG T VPRL VDD VSS prbias_ota
+XCC VPRL VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1 ; 19 nA tail slews 0.8 pF to 0.94 V (ff_hot) well within PRST
+
+* Feedback wire, drawn as a metal resistor so that the stability testbench can inject across it.
+rfb B BG sky130_fd_pr__res_generic_m1 W=0.5 L=2
 
 * FAST LEVEL
-* FAST pulls VPR to VSS. When it ends, the amplifier slews VPR back over
-* about 200 us, so the channel charge of the pseudo-resistors drains while
-* they still conduct. A fast return leaves tens of mV at AA.
-XSW VPR FAST VSS prbias_sw
+* While FAST is asserted the switch opens and XCB pulls VPR 0.33 to 0.49 V
+* below VPRL, a step that follows the pseudo-resistors' own level over the
+* corners. When FAST ends XCB returns the same charge, so VPR is back at VPRL
+* within 1 us and the loop never moves. The step is kept this small because a
+* return from VSS leaves up to 50 mV at AA from the channel charge (ff_hot). A
+* slewed return is no cure: over 20 to 40 us it leaves 6 to 7 mV at ss_cold,
+* because the wells on INV1's output couple into it while the pseudo-resistors
+* still conduct weakly.
+XTG VPRL VPR FASTB FAST VDD VSS prbias_tg
+XCB FASTB VPR sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 MF=1 m=1 ; sets the step with the pixels' gate capacitance on VPR
 .ends

@@ -134,6 +134,28 @@ def settling_time(time, value, final, tolerance, start):
     return float(time[last + 1] - start)
 
 
+
+def latest_settling(time, traces):
+    """Latest time from which every trace stays within its tolerance of its final value.
+
+    traces holds (name, values, final, tolerance) tuples sampled at time.
+    Returns that time and the name of the trace that sets it. A trace that has
+    not settled by the end of the record raises NotSettled with its name.
+    """
+    if not traces:
+        raise DataError("no traces to settle")
+    latest, last = None, None
+    for name, values, final, tolerance in traces:
+        if not (math.isfinite(final) and math.isfinite(tolerance)) or tolerance <= 0:
+            raise DataError(f"{name}: final value and tolerance must be finite, tolerance positive")
+        try:
+            moment = time[0] + settling_time(time, values, final, tolerance, time[0])
+        except NotSettled:
+            raise NotSettled(f"{name} has not settled by the end of the record") from None
+        if latest is None or moment > latest:
+            latest, last = moment, name
+    return float(latest), last
+
 # STABILITY
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees of a negative-feedback loop gain T(f).

@@ -107,6 +107,45 @@ def test_unsettled_record_raises():
         measure.settling_time(time, time * 1e6, 0.0, 1e-3, 0.0)
 
 
+
+def test_latest_settling_known_answer_in_either_order():
+    time = np.linspace(0, 100e-6, 1001)
+    fast = 1.0 + 0.5 * np.exp(-time / 2e-6)  # within 5 mV after 2 us ln(100)
+    slow = np.where(time < 40e-6, -0.3, 0.6)  # a step back at 40 us
+    traces = [("fast", fast, 1.0, 5e-3), ("slow", slow, 0.6, 5e-3)]
+    for order in (traces, traces[::-1]):
+        moment, name = measure.latest_settling(time, order)
+        assert moment == pytest.approx(40e-6, abs=0.2e-6)
+        assert name == "slow"
+
+
+def test_latest_settling_counts_the_tolerance_of_each_trace():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.where(time < 5e-6, 0.02, 0.0)
+    assert measure.latest_settling(time, [("wide", value, 0.0, 0.05)])[0] == 0.0
+    assert measure.latest_settling(time, [("tight", value, 0.0, 0.01)])[0] == pytest.approx(5e-6, abs=0.2e-6)
+
+
+def test_latest_settling_unsettled_trace_is_named():
+    time = np.linspace(0, 10e-6, 101)
+    traces = [("vddp", np.full(101, 0.8), 0.8, 8e-3), ("vpr", time * 1e5, 0.0, 5e-3)]
+    with pytest.raises(measure.NotSettled, match="vpr"):
+        measure.latest_settling(time, traces)
+
+
+def test_latest_settling_garbled_input_raises():
+    time = np.linspace(0, 10e-6, 101)
+    value = np.zeros(101)
+    value[50] = np.nan
+    with pytest.raises(DataError):
+        measure.latest_settling(time, [("aa", value, 0.0, 5e-3)])
+    with pytest.raises(DataError):
+        measure.latest_settling(time, [("aa", np.zeros(100), 0.0, 5e-3)])
+    with pytest.raises(DataError):
+        measure.latest_settling(time, [("aa", np.zeros(101), float("nan"), 5e-3)])
+    with pytest.raises(DataError):
+        measure.latest_settling(time, [])
+
 # PHASE MARGIN
 def two_pole(freq, dc_gain, first, second):
     return dc_gain / ((1 + 1j * freq / first) * (1 + 1j * freq / second))

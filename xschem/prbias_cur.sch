@@ -60,7 +60,7 @@ C {lab_pin.sym} 1220 -30 0 0 {name=l25 lab=TD}
 C {lab_pin.sym} 1180 0 0 0 {name=l26 lab=TD}
 C {lab_pin.sym} 1220 30 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 1220 0 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=4 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 0 {name=M8 L=4 W=1 nf=1 mult=6 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
