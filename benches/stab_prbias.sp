@@ -71,6 +71,7 @@ foreach fast 0 1
     alterparam code = $trim
     reset
     op
+    set oppl = $curplot
     let level = v(xprb.vprl)
     ac dec 40 10 100meg
     let loop = -v(xprb.b)/v(xprb.bg)
@@ -89,7 +90,8 @@ foreach fast 0 1
       echo "pm_deg = $&pm"
       echo "ugf_khz = $&ugf_khz"
       echo "loop_dc_db = $&dc_db"
-      echo "vprl_v = $&level"
+      let vprl_v = {$oppl}.level
+      echo "vprl_v = $&vprl_v"
     end
     destroy all
   end
