@@ -5,9 +5,10 @@ from pappixelcolumn import measure
 
 CODE = 8
 RAMP = 10e-6
-# The window ends one frame past the 200 us limit, so every row is selected
-# once more after it. Later drift is set by the high-pass corner (5 ms or more).
-WINDOW = 300e-6
+# The window runs 400 us past the 200 us limit. After start-up the anti-alias
+# nodes still drift with the high-pass corner, about 0.15 mV a ms at ss_cold_hv,
+# and a 300 us window hid a node that leaves its tolerance at 490 us there.
+WINDOW = 600e-6
 VDDP_TOLERANCE = 0.01
 AA_TOLERANCE = 5e-3
 VPR_TOLERANCE = 5e-3
