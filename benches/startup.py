@@ -95,7 +95,10 @@ def main():
         raise SystemExit("FAST never ended within the window")
     fast_end = ends[0]
     report("fast_end_us", fast_end * 1e6)
-    report("vddp_error_at_fast_end_uv", 1e6 * (np.interp(fast_end, time, wave["p0"]) - finals[0]))
+    # VDDP over the clock before FAST ends: the VPR step at the edge itself
+    # glitches it by up to 0.8 mV for 0.3 us, and the clock ripples it by 0.15 mV
+    vddp = measure.mean_over(time, wave["p0"], fast_end - CLOCK_PERIOD, fast_end)
+    report("vddp_error_at_fast_end_uv", 1e6 * (vddp - finals[0]))
     for index in range(1, count - 1):
         report("aa_error_at_fast_end_mv", 1e3 * (np.interp(fast_end, time, wave[f"p{index}"]) - finals[index]))
 
