@@ -10,14 +10,15 @@ MINIMUM_STEP = 0.5 * 2 * STEP_AT_COL * 8  # V at the array, half the full-scale 
 TOLERANCE = 1e-3
 LIMIT_AFTER_AMP = 5.4e-6
 READ_FRAME = 3  # the first frame that starts after the 200 us ready limit
-LEAD_SLOTS = 5  # levels set this long before their rows are read, all after 200 us
+LEAD_SLOTS = 8  # levels set a frame before their rows are read
 
 # Two runs with the same sequence and the same levels on the odd rows, which
 # are read. In the test run each odd row follows a row at the opposite full
 # scale, in the reference run a row at its own level, so the runs differ only
-# in the preceding row. Every row's level is set at clock 1 of the slot five
-# slots before its own is read, which leaves the 8 kHz anti-alias filter about
-# three time constants.
+# in the preceding row. Every row's level is set at clock 1 of its own slot a
+# frame before it is read, from 177 us on, when the column is ready at every
+# corner. The anti-alias follower slews a rising level at only about 2 mV/us,
+# so a full-scale level needs most of a frame.
 TEST = [-1, +1, +1, -1, -1, +1, +1, -1]
 REFERENCE = [+1, +1, -1, -1, +1, +1, -1, -1]
 CASES = {"rising1": 1, "falling3": 3, "rising5": 5, "falling7": 7}
