@@ -14,12 +14,11 @@ FULL_SCALE_AT_COL = 0.032
 PIXELS = [str(row) for row in ROWS] + ["r"]
 
 # FRAMES
-# Reading starts with the first frame that opens after the ready limit, so the
-# function row also proves the start-up figure. Each gain code takes three
-# frames, before, with and after a step, in one transient: the gain pins move
-# between the last sample of a frame and the next auto-zero. The input is a
-# square wave of one frame's period, so the middle code reads a step up to a
-# step down and its baseline is the frame between.
+# Reading starts with the first frame that opens after the ready limit. Each
+# gain code takes three frames, before, with and after a step, in one
+# transient: the gain pins move between the last sample of a frame and the next
+# auto-zero. The input is a square wave of one frame's period, so the middle
+# code reads a step up to a step down and its baseline is the frame between.
 FIRST_FRAME = next(frame for frame in range(16) if edge_time(FIRST_SLOT_EDGE + frame * FRAME) >= READY_LIMIT)
 CODE_FRAMES = {code: [FIRST_FRAME + 3 * code + offset for offset in range(3)] for code in CODE_GAIN_DB}
 LAST_FRAME = CODE_FRAMES[2][-1]

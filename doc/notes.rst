@@ -26,9 +26,10 @@ Pixel, pseudo-resistor bias and column line
 - A five-transistor OTA in prbias could not pull its output below its tail node, 0.46 V at
   ss_cold. A symmetrical OTA replaced it.
 - A FAST level that tracks INV1's trip point cannot reach 12 kHz at ss_cold, where INV1's input
-  sits at only 0.37 V. FAST now pulls VPR to VSS.
-- An abrupt return of VPR after FAST left tens of mV at INV2's output from the pseudo-resistor's
-  channel charge. The return is slewed over about 190 us.
+  sits at only 0.37 V. The first cut pulled VPR to VSS during FAST (replaced, see Start-up).
+- An abrupt return of VPR from VSS after FAST left tens of mV at INV2's output from the
+  pseudo-resistor's channel charge. The first cut slewed the return over about 190 us
+  (replaced, see Start-up).
 - With the pseudo-resistor's wells on INV1's input, the VPR step coupled into that node through
   the gate-to-body capacitance and left 22 mV. The wells are on INV1's output now.
 - NMOS junction leakage at 70 C (about 200 fA) pushed INV1 85 mV off its trip point. A PMOS
@@ -94,26 +95,66 @@ Whole column
 - The first function run read steps that had settled for only 43 us, 2.3 time constants of the
   8.4 kHz anti-alias filter, and the rows came out about 2 dB low. Each step now follows the
   row's previous sample, a whole frame before the next one.
-- The high-pass corner stays high until VPR is back from FAST, 349 us after the supply ramp at
-  tt (startup). Steps applied earlier decayed within the frame, so the function and settling
-  testbenches read frames 4 to 6.
+- The first cut read frames 4 to 6 in the function and settling testbenches, because the
+  high-pass corner stayed high until VPR was back from FAST, 349 us after the supply ramp at tt
+  (startup). At ss_hot and ff_hot VPR was still 10 to 134 mV short there, and rows 0 and 1 of
+  the function ladder read about 3.4 dB high and 2.3 dB low. With VPR back within 1 us of FAST
+  (see Start-up) the function testbench reads the first frames after 200 us, and every row
+  passes at every gain code at ss_hot and ff_hot (column, schematic).
 
-- The settling testbench first took its final value from the same row one frame later, with
-  the preceding row moved to the same level. The rows' levels decay through the high-pass
-  filter by 7 to 15 mV a frame at the output (18 dB), which read as a settling error of 8 to
-  13 mV. Each test row is now compared with a reference row of the same level, read in the same
-  frame at the same time after its level was set.
+Start-up
+--------
 
-- At ss_hot and ff_hot the function testbench reads 7 rows of 8. Rows 0 and 1 carry the
-  smallest steps of the ladder (0.25 and 0.5 mV at COL) and read about 3.4 dB high and 2.3 dB
-  low at every gain code, a fixed error of about 0.1 mV at COL.
-- At ss_hot the settling testbench's rising case stays 3.5 mV (at 18 dB) from its reference
-  row through the whole AMP phase, so it is not a settling tail.
-- Both are open. The likely cause is the slow return of VPR after FAST: at ss_hot and ff_hot
-  VPR is still 10 to 60 mV short of its level while frames 4 to 6 are read (startup, which
-  finds VPR outside 5 mV of its final value at 400 us there; at 350 us it is 60 mV short at
-  ss_hot and 134 mV at ff_hot), so the high-pass corner is still high and the rows' levels move
-  within a frame. A faster return, or reading later frames, is the fix to try.
+- The pseudo-resistor bias returned from FAST at the OTA's slew of 3.75 mV/us, so VPR was back
+  within 5 mV only 157 to 342 us after FAST. No single slope fixes this. A linear return over
+  20 to 40 us leaves 6 to 7 mV at AA at ss_cold, and one over 5 to 10 us leaves 8 to 22 mV at
+  tt, because the wells on INV1's output couple the ramp into it while the pseudo-resistors
+  still conduct weakly. VPR now steps back within 1 us from a fast level about 0.4 V below its
+  own, set by a MIM capacitor from FASTB while a transmission gate holds the loop's level.
+- A step return from VSS left 53 mV at AA at ff_hot from the channel charge of the fully-on
+  pseudo-resistors (pixel deck with a source on VPR). The fast level is therefore a fixed step
+  below the loop's own level, which leaves about 1 mV after the return.
+- A step below about 0.30 V leaves the second stage's reset charge on OUT at ff_hot_lv, -6.4 mV
+  at AA, because PR2 drains with a time constant near 25 us at that level.
+- With the 3 nA tail the loop could not bring VPR to 0.94 V (ff_hot) within PRST after
+  power-up, and the step return needs it there before FAST. A 19 nA tail moves the loop's
+  crossover from 8 kHz to 22 to 56 kHz, with at least 77 deg of margin (stab_prbias).
+- With the step capacitor alone against the pixels' gates, the step spread from 0.33 V
+  (ff_hot_lv) to 0.54 V (ff_hot_rhigh), because the MIM corner moves the capacitor but not the
+  gates, and at 0.53 V ss_cold_hv and ff_hot_rhigh were ready only at 297 and 291 us. A fixed
+  MIM capacitor on VPR, about four times the gates, makes the step a ratio of MIM capacitors
+  times VDDD, 0.35 to 0.46 V.
+- None of the bias's ports lies inside its loop, so a metal resistor joins the chain's output to
+  the OTA input for the stability testbench, as in the column buffer.
+- The startup testbench first judged its nodes up to 300 us. A 600 us run at ss_cold_hv found
+  the selected pixel's anti-alias node leave its 5 mV tolerance at 490 us, from the selection
+  kick below plus the slow drift of the high-pass tail (about +0.9 mV at 590 us, +2 mV at 3 ms
+  in a pixel deck). The window is 600 us.
+KICK_NOTES
+- The VDDP error at the end of FAST read 65 to 203 uV, against 33 uV before, from a 0.3 us
+  glitch of up to 0.84 mV when VPR steps back. It is now the mean over the clock before the
+  edge.
+
+Settling and row memory
+-----------------------
+
+- At ff_hot the first settling testbench put 14.3 mV (18 dB) between two rows with the same
+  input, flat through the AMP phase. The readout has no such memory: the same row read after a
+  row of either sign differs by 0.19 mV (settle, scratch runs at ff_hot). The two rows' levels
+  had been set 21.6 us apart while VPR was still returning from FAST, which put 2.2 mV between
+  their anti-alias nodes. The testbench now compares the same row in two runs that differ only
+  in the preceding row.
+- The settling testbench read the array at the nominal sampling edge, before the switch opens,
+  so it missed the charge that the switch leaves on the array (about 2 mV). It now reads the
+  held sample a quarter clock after the edge and compares it with the reference run's.
+- At ss_cold the array kept moving by about 3 mV/us through AMP in both runs, because the
+  anti-alias follower slews slowly on rising steps. Against a fixed final value this read as
+  1 mV of error at AMP + 5.4 us. The error is now the difference of the two runs at each
+  instant.
+- Levels set five slots before the read gave steps of only 1.22 to 1.45 V at the array against
+  the 1.6 V full scale, because the anti-alias follower slews a rising level at about 2 mV/us.
+  Each level is now set a frame before its row is read, which gives 1.44 V (ss_cold) to 1.56 V
+  (tt).
 
 Testbenches
 -----------
@@ -132,3 +173,43 @@ Testbenches
   of them. KLU solves the same operating points in about a third of the time and the
   whole-column transients in 60 % of it, with the same results. It breaks .noise, so the one
   deck with a noise analysis keeps the default solver.
+- Run from a folder whose path has capitals, every whole-column deck lost its sequencer:
+  ngspice lower-cases the path in a d_cosim model's sim_args, Icarus could not open the file,
+  and the run either hung or went on with every control at its bridge's undefined level. The
+  compiled sequencer is now copied into each run folder and named by its bare lower-case file
+  name, and the runner stops a run whose log says that an input file could not be opened or that
+  the co-simulator's port counts do not match (tests/test_cosim.py runs a small d_cosim deck from
+  such a folder).
+- Three whole-column transients, one for each gain code, took about 95 of the 206 CPU-minutes
+  of a sign-off run. One transient now reads all three codes, three frames each, with the gain
+  pins moved between the last sample of a frame and the next auto-zero, from the first frame
+  that opens after 200 us. It takes 7.4 minutes at tt.
+- A DC sweep of the whole column for the buffer's input range took about 5 minutes at ss_cold,
+  because every 10 mV point fell back to gmin stepping. The range is taken from a 10 ms ramp of
+  COL up and back down, which gives the same range as a 30 ms ramp and agrees with the DC sweep
+  to within one 10 mV step. A 1 ms ramp read the high end about 100 mV high at ss_cold, where a
+  leakage-held node of the SC amplifier's capacitor select lags the ramp.
+- The first ramp check compared the range ends of the two halves of the ramp, and it failed at
+  ff_hot_rhigh by 40 mV, because the slope there runs along the 1 % limit for about 60 mV. The
+  check now compares the outputs inside the range, and the range comes from the mean of the two
+  halves.
+- The old range sweep stopped at 1.2 V, so at ss_cold_hv, ff_hot_lv and ff_hot_rhigh the high
+  end it reported was the end of the sweep. The sweep now runs to the supply.
+- The noise spectra were read from plots named by number. An added operating point moved the
+  numbering and the read failed, so the deck now selects the spectrum relative to the analysis.
+
+Mismatch
+--------
+
+- The buffer's input range was taken from a separate colbuf instance in its own deck, so in a
+  mismatch sample it had its own draw and not the column's. The column's own buffer is now
+  swept in the measurement deck with every row deselected, and COL is driven through a resistor
+  that stays at 1 TOhm in every other analysis. Every deck of a sample carries the same
+  devices in the same order, and the chain testbench repeats the trim deck's operating point
+  (27 C, 1.8 V, the chosen code) and stops if COLB - REFL differs by more than 20 uV. In the
+  30 samples at ss_cold it differed by 0 uV.
+- The sigma of COLB - REFL over the 30 samples at ss_cold is 4.41 mV against the 5 mV budget
+  (DR7). Split over 12 samples in a scratch deck, the parts are INV2's level against the
+  reference pixel (3.2 mV), the anti-alias follower (2.8 mV), the row follower and the two line
+  sinks (2.5 mV) and the column buffer (1.3 mV), which partly cancel. The margin is thin: a
+  sigma from 30 values is known to about 13 %.
