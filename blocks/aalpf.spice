@@ -5,8 +5,9 @@ XSF IN AA PBA BOOSTB VDD VSS aalpf_sf
 XCLP AA VSS sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1 m=1 ; 0.5 pF with 28 nS of follower gm at 1.2 nA
 
 * ROW FOLLOWER
-* XCK puts back on AA the gate charge that the row follower takes when SEL
-* rises. Without it AA steps by about 9 mV and COL drifts through the slot.
-XROW AA SEL COL VDD VSS aalpf_row
-XCK SEL AA sky130_fd_pr__cap_mim_m3_1 W=1 L=1 MF=1 m=1
+* The follower M1 takes about 4 fC from AA when SEL rises. The dummy M3 (gate
+* on AA, source and drain on SEL) gives it back by losing its own channel when
+* SEL rises. A MIM capacitor from SEL did this first, but its charge followed
+* VDDD and the 30 % spread of a 1 um MIM, which left up to 4 mV on AA.
+XROW AA SEL COL VDD VSS aalpf_row $ M3 is W=0.9 to balance the step at ss_hot against the dip after deselection, where M1's charge returns more slowly
 .ends
