@@ -9,5 +9,5 @@ XCLP AA VSS sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1 m=1 ; 0.5 pF with 28
 * on AA, source and drain on SEL) gives it back by losing its own channel when
 * SEL rises. A MIM capacitor from SEL did this first, but its charge followed
 * VDDD and the 30 % spread of a 1 um MIM, which left up to 4 mV on AA.
-XROW AA SEL COL VDD VSS aalpf_row $ M3 is W=0.9 to balance the step at ss_hot against the dip after deselection, where M1's charge returns more slowly
+XROW AA SEL COL VDD VSS aalpf_row ; M3 is W=0.9 to balance the step at ss_hot against the dip after deselection, where M1's charge returns more slowly
 .ends
