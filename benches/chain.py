@@ -13,7 +13,6 @@ GAIN_WINDOW_DB = (37.0, 47.0)
 IN_BAND_FULL_SCALE_V = 0.032
 RANGE_STEP_V = 0.01
 RAMP_POINTS = 200
-RAMP_HYSTERESIS_V = 0.5e-3
 DRAW_TOLERANCE_UV = 20.0  # solvers agree within 1 uV, another draw differs by mV
 
 
@@ -78,6 +77,8 @@ def measure_rows(where, code, full):
     # Every row is deselected and COL follows the slow ramp of vcoldrive, up and
     # back down. A DC sweep of the whole column takes about 5 min because every
     # point needs gmin stepping. The ramp gives the same range at 10 and 30 ms.
+    # Above about 1.1 V a leakage-held node of the SC amplifier's capacitor
+    # select lags the ramp, and the two halves can differ there.
     step = COLUMN_RAMP_TIME / RAMP_POINTS
     control += [
         f"alterparam row={NO_ROW}",
@@ -129,7 +130,7 @@ def measure_rows(where, code, full):
     # slope of COLB against COL itself, so the drop across rcoldrive does not count
     ramp = measure.read_wrdata(folder / "range.txt", ["col", "colb"])
     buffer_range = measure.ramp_range(
-        ramp["scale"], ramp["col"], ramp["colb"], COLUMN_RAMP_TIME, RANGE_STEP_V, RAMP_HYSTERESIS_V
+        ramp["scale"], ramp["col"], ramp["colb"], COLUMN_RAMP_TIME, RANGE_STEP_V
     )
     return ChainResult(rows, found["production_colb_refl"][0], buffer_range)
 

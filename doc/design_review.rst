@@ -7,7 +7,9 @@ the sequences, the run times). A second reading of the plan and the specificatio
 R1 to R4. Each finding that held is listed with its failing case, its severity, the fix and the
 run that covers it. "Not yet covered" names the run that will. The figures in the failing cases
 are the reviewers' hand estimates; nothing was simulated for DR1 to DR14 and R1 to R4, and the
-review of the first cut's changes (C1 to C5) ran three small decks of its own.
+review of the first cut's changes (C1 to C5) ran three small decks of its own. The review of the
+first cut itself (FC1 to FC6) read one whole sign-off run's waveforms, and the review of the
+start-up rework (P1 to P6) simulated the cases it names.
 
 Plan review
 -----------
@@ -148,9 +150,9 @@ Second reading
      - Settling measured against the end of the same slot passes an error that COLB carries
        into the P half when AZ falls.
      - high
-     - The final value is the same row's output, with the same input and sequence, in a frame
-       where the preceding row is at the same level.
-     - settle
+     - The final value is the same row's output, with the same input and sequence, when the
+       preceding row is at the same level: a second run that differs only in that row.
+     - settle (error of the two runs at AMP + 5.4 us and on the held sample)
 
 Changes in the first cut
 ------------------------
@@ -191,8 +193,9 @@ sequence or the AC testbenches.
    * - C3
      - A slow return of VPR bleeds off only about 15 % of the step coupled into INV1's input.
      - medium
-     - Kept. In this pseudo-resistor, whose wells sit on INV1's output, an abrupt return left
-       tens of mV at INV2's output in the pixel's development runs. The start-up testbench prints
+     - Kept in the first cut, replaced since (FC1). In this pseudo-resistor, whose wells sit on
+       INV1's output, an abrupt return from VSS left tens of mV at INV2's output in the pixel's
+       development runs. The start-up testbench prints
        the anti-alias error when FAST ends and the time VPR takes to return (vpr_settled_us). The
        high-pass corner is high until then, so the function and settling testbenches read only
        frames after it.
@@ -209,10 +212,168 @@ sequence or the AC testbenches.
      - A settling testbench that compares two frames whose every node follows the same path
        reads the error of an unsettled output about 7 % low.
      - low
-     - Partly taken. The final value is the sample of a second row with the same level whose
-       preceding row sits at that level too, read in the same frame and at the same time after
-       its level was set (R4). A slot stretched by holding the clock was rejected, because the
-       pixel's anti-alias node relaxes from its selection kick meanwhile and moves the output by
-       several mV. The reference is unsettled by the same amount as the review's case, so the
-       error it reads can still be a few percent low.
+     - Partly taken. The final value is the same row in a second run whose preceding row sits at
+       the row's own level (R4), so only the preceding row's part of the error is read. A
+       shortfall that every row carries whatever its predecessor (COL starts from VSS in every
+       slot) is part of that final value and shows as gain in the function row instead. A slot
+       stretched by holding the clock was rejected, because the pixel's anti-alias node relaxes
+       from its selection kick meanwhile and moves the output by several mV.
+     - settle, column
+
+Review of the first cut
+-----------------------
+
+The first cut was read as a designer reads it: the netlists, the testbenches and the waveforms of
+one whole sign-off run, and one run from a folder with capitals in its path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - FC1
+     - Ready was reported at 141 to 156 us while VPR came back from FAST only at 298 to 349 us,
+       and not within 400 us at ss_hot and ff_hot. The output baseline moved by up to 2.3 mV a
+       frame meanwhile.
+     - high
+     - Ready includes VPR within 5 mV. VPR now steps back from a fast level about 0.4 V below the
+       loop's own, by the charge of a MIM capacitor from FASTB, within 1 us of FAST.
+     - startup at the four corners and the four crossings
+   * - FC2
+     - The function testbench read frames 4 to 6 and still failed rows 0 and 1 at the hot
+       corners, whose smallest steps met a moving baseline.
+     - high
+     - With FC1 fixed the testbench reads the first frames after 200 us.
+     - column (function at every corner)
+   * - FC3
+     - Two rows with the same input read 14.3 mV apart at ff_hot and 18 dB, flat through AMP.
+     - high
+     - Not a memory of the readout: the same row after a row of either sign differs by 0.19 mV.
+       The two rows' levels had been set 21.6 us apart while VPR was returning, which put 2.2 mV
+       between their anti-alias nodes. The settling testbench compares the same row in two runs
+       that differ only in the preceding row.
+     - settle at every corner
+   * - FC4
+     - No testbench showed the stability of the pseudo-resistor bias loop.
+     - medium
+     - A loop-gain testbench with the loop broken across a metal resistor at the OTA input,
+       loaded by every pixel's pseudo-resistors, with FAST asserted and deasserted at codes 0
+       and 15.
+     - stab_prbias
+   * - FC5
+     - Three whole-column transients a corner, one for each gain code, would push CI past
+       30 minutes.
+     - medium
+     - One transient reads the three codes, three frames each, with the gain pins moved between
+       frames.
+     - .ci/run prints its wall and CPU time
+   * - FC6
+     - Run from a folder with capitals, ngspice lower-cased the sequencer's path, Icarus could
+       not open it and the run went on with every control undefined.
+     - high
+     - The compiled sequencer is copied into each run folder under its bare lower-case name, and
+       the runner stops on "Unable to open input file" and on mismatched co-simulator counts.
+     - tests/test_cosim.py
+
+Crossed corners
+---------------
+
+Beside the four locked corners, each block's shortest testbench was run once at four crossings
+that the specification's ranges allow: ss at 0 C and 1.98 V with the passives high (ss_cold_hv),
+ff at 70 C and 1.62 V with the passives low (ff_hot_lv), ss at 0 C and 1.62 V with the passives
+low (ss_cold_rlow) and ff at 70 C and 1.98 V with the passives high (ff_hot_rhigh). Gain, noise,
+the 5 kHz droop, the trim and every phase margin held at each of them; the figures are in the
+design notes. The start-up is kept as a row at the crossings (signoff/crossings.toml).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - With the slow return, VPR was not back within 400 us at ff_hot_lv and ff_hot_rhigh, and
+       an anti-alias node missed 5 mV at ss_cold_hv.
+     - high
+     - The return by charge of FC1.
+     - startup at the four crossings
+   * - X2
+     - With the return by charge, the step capacitor alone against the pixels' gates gave a
+       step of 0.33 to 0.54 V, too small at ff_hot_lv and too large at ss_cold_hv and
+       ff_hot_rhigh (ready at 291 to 297 us).
+     - high
+     - A fixed MIM capacitor on VPR makes the step a ratio of MIM capacitors, 0.35 to 0.46 V.
+     - startup at the four crossings
+   * - X3
+     - KICK_CASE
+     - high
+     - KICK_FIX
+     - startup at ss_cold_hv, with the kick printed
+
+Review of the start-up rework
+-----------------------------
+
+The return by charge, the start-up definition and the reworked function, settling and chain
+testbenches were reviewed by one more reviewer with no part in them. It simulated the fast
+level's high-pass corner at every corner and crossing (17.4 kHz or more at the trimmed codes),
+the floating VPR node during FAST (at most 1.7 mV of drift), the column after a TRIM change
+(settled 127 to 137 us after it, as after reset) and 5 ms continuations of the start-up, and found
+no fault in the prbias loop or in the chain testbench's single draw.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - At ss_cold_hv the selected pixel's anti-alias node is kicked by +4.1 mV at selection, and
+       with the drift after FAST it leaves 5 mV at 490 us. The drift peaks at about 1.5 mV 1 to
+       1.5 ms after FAST, past the 600 us window.
+     - high
+     - The kick is fixed at its cause (X3). The drift after the window is bounded by the 5 ms
+       runs and recorded in the design notes.
+     - startup at ss_cold_hv; the 5 ms runs are outside CI
+   * - P2
+     - The step return puts any wiring coupling from VPR to INV1's input (X) or INV2's input (Z)
+       straight onto the anti-alias node: 0.05 fF leaves 2.8 mV and 0.2 fF 9.7 to 14 mV, decaying
+       over tens of ms.
+     - medium
+     - A layout rule: VPR's coupling to X and to Z stays below 0.05 fF each beyond the devices'
+       own overlap, VPR is kept off Cin's and C2's plates or shielded with VSS, and startup runs
+       on the extracted pixel.
+     - not yet covered: the drawn strip (pending)
+   * - P3
+     - The settling testbench's step was 78 to 86 % of full scale and anything above half of it
+       was accepted.
+     - low
+     - Levels are set a frame before they are read (1.44 to 1.56 V), and a step under 85 % of
+       full scale is an error. The untrimmed code is kept, because settle runs no trim.
      - settle
+   * - P4
+     - The VDDP and anti-alias errors at the end of FAST were read on the FAST edge itself.
+     - low
+     - The VDDP error is the mean over the clock before the edge. The anti-alias error is still
+       read at the edge and includes the selected row's kick.
+     - startup
+   * - P5
+     - The pending list, README, notes and C3 still described the slow return.
+     - low
+     - Brought up to date.
+     - review of the documents
+   * - P6
+     - The function testbench claimed to prove the start-up figure, but its first read frame
+       opens 62 us after the limit.
+     - low
+     - The claim is dropped. The startup row carries the figure.
+     - column

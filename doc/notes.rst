@@ -189,10 +189,11 @@ Testbenches
   COL up and back down, which gives the same range as a 30 ms ramp and agrees with the DC sweep
   to within one 10 mV step. A 1 ms ramp read the high end about 100 mV high at ss_cold, where a
   leakage-held node of the SC amplifier's capacitor select lags the ramp.
-- The first ramp check compared the range ends of the two halves of the ramp, and it failed at
-  ff_hot_rhigh by 40 mV, because the slope there runs along the 1 % limit for about 60 mV. The
-  check now compares the outputs inside the range, and the range comes from the mean of the two
-  halves.
+- The range was first taken from the mean of the ramp's two halves, which had to agree within
+  0.5 mV inside it. Two mismatch samples of 30 at ss_cold stopped there: the halves differed by
+  1.3 mV at the top of the range, and their own ranges ended at 1.28 and 1.10 V, because the
+  leakage-held node above remembers the ramp's direction. The range is now the part that both
+  halves share, 0.07 to 1.09 V at ss_cold, far above COL at about 0.40 V.
 - The old range sweep stopped at 1.2 V, so at ss_cold_hv, ff_hot_lv and ff_hot_rhigh the high
   end it reported was the end of the sweep. The sweep now runs to the supply.
 - The noise spectra were read from plots named by number. An added operating point moved the

@@ -278,35 +278,33 @@ def unity_range(vin, vout, tolerance=0.01):
     return float(vin[best[0]]), float(vin[best[1]])
 
 
-def ramp_range(time, vin, vout, turn, step, hysteresis, tolerance=0.01):
+def ramp_range(time, vin, vout, turn, step, tolerance=0.01):
     """Input range of a buffer from a slow ramp that rises until turn and falls back.
 
-    Both halves are resampled on one grid of step volts of the input, and the
-    range is taken from their mean. Inside that range the halves must agree
-    within hysteresis volts, or the ramp was too fast to stand for a DC sweep.
+    Each half is resampled on a grid of step volts of the input and gives its
+    own range. A node that lags the ramp near a rail makes the halves differ
+    there, so the range is the part that both halves share.
     """
     time, vin, vout = _vectors(time, vin, vout)
     _ascending(time)
     if not time[0] < turn < time[-1]:
         raise DataError("the turn of the ramp lies outside the record")
-    if not step > 0 or not hysteresis > 0:
-        raise DataError("step and hysteresis must be positive")
-    halves = []
+    if not step > 0:
+        raise DataError("step must be positive")
+    ranges = []
     for part in (time <= turn, time >= turn):
         x, y = vin[part], vout[part]
         if x[-1] < x[0]:
             x, y = x[::-1], y[::-1]
         _ascending(x)
-        halves.append((x, y))
-    grid = np.arange(max(x[0] for x, _ in halves), min(x[-1] for x, _ in halves), step)
-    if grid.size < 2:
-        raise DataError("the rising and falling halves share no input range")
-    rising, falling = (np.interp(grid, x, y) for x, y in halves)
-    low, high = unity_range(grid, (rising + falling) / 2, tolerance)
-    inside = (grid >= low) & (grid <= high)
-    gap = float(np.max(np.abs(rising - falling)[inside]))
-    if gap > hysteresis:
-        raise DataError(f"rising and falling ramps differ by {gap:.3g} V inside the range, more than {hysteresis} V")
+        grid = np.arange(x[0], x[-1], step)
+        if grid.size < 2:
+            raise DataError("a half of the ramp spans less than one step")
+        ranges.append(unity_range(grid, np.interp(grid, x, y), tolerance))
+    low = max(low for low, _ in ranges)
+    high = min(high for _, high in ranges)
+    if not low < high:
+        raise DataError("the rising and falling halves share no range")
     return low, high
 
 

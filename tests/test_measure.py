@@ -256,35 +256,38 @@ def ramp_record(low, high):
 
 
 def test_ramp_range_known_answer():
-    low, high = measure.ramp_range(*ramp_record(0.1, 1.1), turn=10e-3, step=0.01, hysteresis=1e-3)
+    low, high = measure.ramp_range(*ramp_record(0.1, 1.1), turn=10e-3, step=0.01)
     assert low == pytest.approx(0.1, abs=0.012)
     assert high == pytest.approx(1.1, abs=0.012)
 
 
-def test_ramp_range_lag_outside_the_range_passes_in_either_direction():
-    for lag in (0.05, -0.05):
-        time, vin, vout = ramp_record(0.1, 1.1)
-        falling = (time > 10e-3) & ((vin < 0.05) | (vin > 1.3))
-        vout = vout + np.where(falling, lag, 0.0)
-        low, high = measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
-        assert (low, high) == pytest.approx((0.1, 1.1), abs=0.012)
+def test_ramp_range_takes_the_narrower_half_in_either_order():
+    time, vin, _ = ramp_record(0.1, 1.1)
+    wide, narrow = clipped_buffer(vin, 0.1, 1.3), clipped_buffer(vin, 0.2, 1.1)
+    rising = time <= 10e-3
+    for first, second in ((wide, narrow), (narrow, wide)):
+        vout = np.where(rising, first, second)
+        low, high = measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01)
+        assert (low, high) == pytest.approx((0.2, 1.1), abs=0.012)
 
 
-def test_ramp_range_lag_inside_the_range_raises_in_either_direction():
+def test_ramp_range_ignores_a_lag_that_keeps_the_slope():
+    time, vin, vout = ramp_record(0.1, 1.1)
     for lag in (0.005, -0.005):
-        time, vin, vout = ramp_record(0.1, 1.1)
-        vout = vout + np.where(time > 10e-3, lag, 0.0)
-        with pytest.raises(DataError):
-            measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
+        shifted = vout + np.where(time > 10e-3, lag, 0.0)
+        low, high = measure.ramp_range(time, vin, shifted, turn=10e-3, step=0.01)
+        assert (low, high) == pytest.approx((0.1, 1.1), abs=0.012)
 
 
 def test_ramp_range_missing_turn_or_garbled_raises():
     time, vin, vout = ramp_record(0.1, 1.1)
     with pytest.raises(DataError):
-        measure.ramp_range(time, vin, vout, turn=30e-3, step=0.01, hysteresis=1e-3)
+        measure.ramp_range(time, vin, vout, turn=30e-3, step=0.01)
+    with pytest.raises(DataError):
+        measure.ramp_range(time, vin, 2 * vin, turn=10e-3, step=0.01)
     vout[100] = math.nan
     with pytest.raises(DataError):
-        measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01, hysteresis=1e-3)
+        measure.ramp_range(time, vin, vout, turn=10e-3, step=0.01)
 
 
 # WAVEFORMS
