@@ -312,10 +312,14 @@ design notes. The start-up is kept as a row at the crossings (signoff/crossings.
      - A fixed MIM capacitor on VPR makes the step a ratio of MIM capacitors, 0.35 to 0.46 V.
      - startup at the four crossings
    * - X3
-     - KICK_CASE
+     - With X2 fixed, ss_cold_hv was still ready only at 594 us: the selected pixel's
+       anti-alias node sat +4.1 mV off its level through its slot, because the MIM capacitor
+       that returned the row follower's gate charge scales with VDDD and the MIM corner while
+       the gate charge does not.
      - high
-     - KICK_FIX
-     - startup at ss_cold_hv, with the kick printed
+     - An NMOS dummy on SEL, whose channel goes away when SEL rises, returns a charge that tracks
+       the follower's (-1.2 to +0.4 mV over the corners). Ready is 177 us at ss_cold_hv.
+     - startup at ss_cold_hv
 
 Review of the start-up rework
 -----------------------------

@@ -34,8 +34,9 @@ Pixel, pseudo-resistor bias and column line
   the gate-to-body capacitance and left 22 mV. The wells are on INV1's output now.
 - NMOS junction leakage at 70 C (about 200 fA) pushed INV1 85 mV off its trip point. A PMOS
   junction device on INV1's input balances it. INV2 uses only PMOS in its output's well.
-- The row follower's gate charge stepped the anti-alias node by -8.7 mV at each selection. A
-  2.6 fF MIM capacitor from SEL to the node returns the charge.
+- The row follower's gate charge stepped the anti-alias node by -8.7 mV at each selection. The
+  first cut returned the charge with a 2.6 fF MIM capacitor from SEL to the node (replaced, see
+  Start-up).
 - The boost switch leaked 0.6 nA at ff_hot. Its length is 1 um now.
 - The kit PMOS has a slope factor of 1.6 to 2 at 1 nA, which put the anti-alias corner at
   5.4 kHz. Clp of 0.5 pF and a follower current of 1.18 nA bring it to 8.4 kHz at tt.
@@ -130,7 +131,21 @@ Start-up
   the selected pixel's anti-alias node leave its 5 mV tolerance at 490 us, from the selection
   kick below plus the slow drift of the high-pass tail (about +0.9 mV at 590 us, +2 mV at 3 ms
   in a pixel deck). The window is 600 us.
-KICK_NOTES
+- The MIM capacitor from SEL that returned the row follower's gate charge left the selected
+  pixel's anti-alias node up to +4 mV off its level at ss_cold_hv, which held ready at 594 us
+  there. The follower takes an almost fixed 4.0 to 4.4 fC at every corner, but the capacitor's
+  charge followed VDDD and the 30 % spread of a 1 um MIM between the cap corners. An NMOS dummy
+  (W=0.9, L=1) with its gate on the node and its source and drain on SEL now returns it, because
+  its channel goes away when SEL rises. This leaves -1.2 to +0.4 mV at selection over the
+  corners and crossings (pixel deck), and ready at 177 us at ss_cold_hv (startup).
+- At deselection the dummy takes its charge back at once, while the follower's charge comes
+  back only as its source floats up, so the node dips by about 1 mV for the first microsecond
+  of the next slot. The dummy is sized to balance this dip against the under-compensation at
+  ss_hot.
+- After FAST the anti-alias nodes still drift with the high-pass tail. In the startup runs every
+  corner but ss_cold_hv is flat from 300 us on, within 2.3 mV of its final value, and at
+  ss_cold_hv the mean offset creeps from +0.29 mV at 300 us to +0.96 mV at 590 us. Runs of 5 ms
+  (pixel decks, outside CI) put the peak of this drift at about 1.5 mV, 1 to 1.5 ms after FAST.
 - The VDDP error at the end of FAST read 65 to 203 uV, against 33 uV before, from a 0.3 us
   glitch of up to 0.84 mV when VPR steps back. It is now the mean over the clock before the
   edge.
