@@ -214,6 +214,109 @@ Testbenches
 - The noise spectra were read from plots named by number. An added operating point moved the
   numbering and the read failed, so the deck now selects the spectrum relative to the analysis.
 
+Crossed corners
+---------------
+
+Each block's shortest testbench was run at the four crossings of signoff/crossings.toml
+(schematic). The chain ran once outside CI, before the row follower's dummy replaced its MIM
+capacitor. The loops and the start-up are rows of the crossings configuration, and their
+figures below are from the same clean run of ``make test`` as the README's, after it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_cold_rlow
+     - ff_hot_rhigh
+   * - trim code (search in range)
+     -
+     - 9
+     - 7
+     - 9
+     - 6
+   * - untrimmed gain at code 8 (dB)
+     -
+     - 41.89
+     - 42.35
+     - 41.86
+     - 42.39
+   * - gain_1k (dB)
+     - 39 to 45
+     - 41.98
+     - 41.29
+     - 41.59
+     - 41.24
+   * - noise (uVrms)
+     - 25
+     - 13.10
+     - 8.49
+     - 13.59
+     - 7.89
+   * - droop at 5 kHz (dB)
+     - -3
+     - -1.79
+     - -1.11
+     - -1.21
+     - -1.64
+   * - upper corner (kHz, stretch)
+     - 5 to 10
+     - 6.73
+     - 9.04
+     - 8.35
+     - 7.27
+   * - high-pass corner (Hz)
+     -
+     - 5.2
+     - 18.5
+     - 6.9
+     - 13.7
+   * - column buffer range (V)
+     -
+     - 0.06 to 1.46
+     - 0.18 to 1.41
+     - 0.07 to 1.10
+     - 0.14 to 1.78
+   * - phase margin, column buffer (deg)
+     - 45
+     - 86.1
+     - 70.2
+     - 72.7
+     - 83.8
+   * - phase margin, SC amplifier (deg)
+     - 45
+     - 82.2
+     - 77.8
+     - 80.1
+     - 81.0
+   * - phase margin, regulator (deg)
+     - 45
+     - 69.2
+     - 80.3
+     - 65.4
+     - 87.5
+   * - phase margin, pseudo-resistor bias (deg)
+     - 45
+     - 79.6
+     - 77.8
+     - 77.2
+     - 80.2
+   * - start-up (us)
+     - 200
+     - 177.0
+     - 141.3
+     - 172.9
+     - 150.0
+
+- With the slow return of the first cut, VPR was not back within 400 us at ff_hot_lv and
+  ff_hot_rhigh, and an anti-alias node missed 5 mV at ss_cold_hv. The return by charge and the
+  fixed capacitor on VPR fixed the first two, and the row follower's dummy the third (see
+  Start-up).
+- ff_hot_lv has the smallest margin of COL to the buffer's low end: 0.380 - 0.032 - 0.18 =
+  0.17 V.
+
 Mismatch
 --------
 
@@ -223,9 +326,12 @@ Mismatch
   that stays at 1 TOhm in every other analysis. Every deck of a sample carries the same
   devices in the same order, and the chain testbench repeats the trim deck's operating point
   (27 C, 1.8 V, the chosen code) and stops if COLB - REFL differs by more than 20 uV. In the
-  30 samples at ss_cold it differed by 0 uV.
-- The sigma of COLB - REFL over the 30 samples at ss_cold is 4.41 mV against the 5 mV budget
-  (DR7). Split over 12 samples in a scratch deck, the parts are INV2's level against the
-  reference pixel (3.2 mV), the anti-alias follower (2.8 mV), the row follower and the two line
-  sinks (2.5 mV) and the column buffer (1.3 mV), which partly cancel. The margin is thin: a
-  sigma from 30 values is known to about 13 %.
+  30 samples at ss_cold it differed by 0 uV, and by under 1 uV at the corners, where the trim
+  decks use KLU and the noise deck the default solver.
+- The sigma of COLB - REFL over the 30 samples at ss_cold is 3.31 mV against the 5 mV budget
+  (DR7), from the clean run of ``make test``. Before the row follower's dummy was added, which
+  changes every later device's draw, the same seeds gave 4.41 mV. Split over 12 of those samples
+  in a scratch deck, the parts are INV2's level against the reference pixel (3.2 mV), the
+  anti-alias follower (2.8 mV), the row follower and the two line sinks (2.5 mV) and the column
+  buffer (1.3 mV), which partly cancel. The margin is thin: a sigma from 30 values is known to
+  about 13 %, and the two draws differ by more than that.

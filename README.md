@@ -57,41 +57,59 @@ while AMP is asserted; the N half does the reverse.
 
 After RST_N is released, and after every change of the synchronised TRIM code, the pixels are
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
+During FAST the pseudo-resistor bias VPR sits about 0.4 V below its own level, and it steps back
+within 1 us when FAST ends, so the column is ready about 140 to 180 us after the supply ramp.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), in ngspice, made by the testbenches named
-in signoff/column.toml in one sign-off run over the four corners (tt; ss_cold: ss, 0 C, 1.62 V;
-ss_hot: ss, 70 C, 1.62 V; ff_hot: ff, 70 C, 1.98 V). Each corner trims at 27 C and 1.8 V with
-its own process, as in production. The full table is build/signoff/column/spec/table.md after a
-run.
+Figures from the schematic (no layout is drawn yet), in ngspice, from one run of `make test` on a
+clean clone: the testbenches named in signoff/column.toml, over the four locked corners (tt;
+ss_cold: ss, 0 C, 1.62 V, passives high; ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot: ff,
+70 C, 1.98 V, passives low). Each corner trims at 27 C and 1.8 V with its own process, as in
+production. The full table is build/signoff/column/spec/table.md after a run.
 
-| figure | limit | tt | worst (corner) | testbench |
-|---|---|---|---|---|
-| rows read correctly at every gain code, whole column with sequencer | 8 | 8 | 7 (ss_hot, ff_hot), open | column |
-| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 42.09 dB | 41.42 dB (ff_hot) | chain |
-| rows in range after each sample's own trim, 30 mismatch samples | 28 of 30 | | 30 of 30 (ss_cold) | chain |
-| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.7 uVrms | 13.4 uVrms (ss_cold) | chain |
-| gain at 5 kHz against 1 kHz | at least -3 dB | -1.27 dB | -1.88 dB (ss_cold) | chain |
-| upper -3 dB corner (stretch) | 5 to 10 kHz | 8.38 kHz | 6.56 to 9.16 kHz | chain |
-| settling to 1 mV after a full-scale row step (18 dB) | 5.4 us | 1.19 us | 5.72 us (ss_hot), open | settle |
-| start-up to ready | 200 us | 144 us | 156 us (ss_cold) | startup |
-| pixel power from VDDP | 6 uW | 0.10 uW | | column |
-| column power from VDD | 250 uW | 90.2 uW | | column |
-| phase margin: column buffer | 45 deg | 78.8 deg | 70.9 deg (ff_hot) | stab_colbuf |
-| phase margin: SC amplifier halves, every gain code | 45 deg | 79.9 deg | 77.5 deg (ff_hot) | stab_scamp |
-| phase margin: regulator at codes 0 and 15, pixels as load | 45 deg | 69.0 deg | 67.0 deg (ss_hot) | stab_preg |
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | testbench |
+|---|---|---|---|---|---|---|
+| rows read correctly at every gain code, whole column with sequencer | 8 | 8 | 8 | 8 | 8 | column |
+| trim code found at 27 C and 1.8 V | | 8 | 9 | 9 | 7 | chain |
+| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 42.09 | 41.61 | 42.21 | 41.43 | chain |
+| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.72 | 13.37 | 9.35 | 8.32 | chain |
+| gain at 5 kHz against 1 kHz | at least -3 dB | -1.26 | -1.87 | -1.69 | -1.08 | chain |
+| upper -3 dB corner (stretch) | 5 to 10 kHz | 8.40 | 6.57 | 7.14 | 9.17 | chain |
+| high-pass corner (printed) | | 6.6 Hz | 5.0 Hz | 15.1 Hz | 18.3 Hz | chain |
+| settling to 1 mV after a row step of 1.44 to 1.56 V (18 dB) | 5.4 us | 1.24 | 1.24 | 1.37 | 1.03 | settle |
+| start-up to ready, VPR included | 200 us | 142.6 | 164.8 | 151.4 | 141.3 | startup |
+| pixel power from VDDP | 6 uW | 0.10 | | | | column |
+| column power from VDD | 250 uW | 90.3 | | | | column |
+| phase margin: column buffer (deg) | 45 | 78.8 | 84.9 | 80.9 | 70.9 | stab_colbuf |
+| phase margin: SC amplifier halves, every gain code (deg) | 45 | 79.9 | 83.0 | 81.7 | 77.5 | stab_scamp |
+| phase margin: regulator at codes 0 and 15 (deg) | 45 | 69.0 | 68.2 | 67.0 | 82.5 | stab_preg |
+| phase margin: pseudo-resistor bias, FAST on and off (deg) | 45 | 78.7 | 79.8 | 79.3 | 77.7 | stab_prbias |
 
-The untrimmed gain at code 8 spreads from 41.89 dB (ss) to 42.35 dB (ff) at 27 C, and the trim
-picks codes 7 to 9. Note that the pixels' high-pass corner is high until the pseudo-resistor
-bias has returned from FAST, 298 us (ss_cold) to 349 us (tt) after the supply ramp, and beyond
-400 us at ss_hot and ff_hot, later than the ready figure (startup, vpr_settled_us). The rows that
-are not met yet, and every part not built yet, are listed in signoff/pending.
+The mismatch run takes 30 fixed-seed samples at ss_cold, each trimmed on its own (chain). All 30
+keep every row within 37 to 47 dB and COL inside the column buffer's input range, against the
+limit of 28, and the sigma of COLB - REFL over the samples is 3.31 mV against the architecture's
+budget of 5 mV. Each sample's trim decks and its measurement deck see one mismatch draw: the
+chain testbench repeats the trim's operating point and compares COLB - REFL in both decks.
+
+The untrimmed gain at code 8 spreads from 41.89 dB (ss) to 42.35 dB (ff) at 27 C. The column power is 81 to 100 uW at the other
+corners (column, not a limit there).
+
+Beside the locked corners, signoff/crossings.toml runs the start-up and the four loops at four
+crossings that the specification's ranges allow: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V with
+the passives low, ss at 0 C and 1.62 V with the passives low, and ff at 70 C and 1.98 V with the
+passives high. In the same run the column is ready at 141.3 to 177.0 us there (ss_cold_hv the
+slowest) and every loop keeps at least 65.4 deg of phase margin. The pixel chain (gain, noise,
+droop) held at every crossing in a run outside CI; the figures are in the design notes.
+
+The rows that are not met yet, and every part not built yet, are listed in signoff/pending.
 
 ## Using it
 
     make sim     # the whole column at typical, with its figures
     make test    # what CI runs: unit tests, then signoff on every configuration
+
+On 8 cores `make test` took 20 minutes and 136 CPU-minutes in the run above; .ci/run prints both.
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
@@ -108,6 +126,6 @@ $PDK_ROOT. .ci/run installs the Python packages (numpy, pytest).
 | rtl/ | the sequencer |
 | benches/ | ngspice decks and command testbenches |
 | pappixelcolumn/ | trim search, measurements, ngspice runner |
-| tests/ | pytest |
-| signoff/ | column.toml, the locked limits and the pending list |
+| tests/ | pytest, with cases/ (decks the tests run) and faults/ (planted faults) |
+| signoff/ | column.toml, crossings.toml, the locked limits and the pending list |
 | doc/ | design review and design notes |
