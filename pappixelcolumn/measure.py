@@ -192,6 +192,7 @@ def slowest(steps):
     name = max(steps, key=lambda key: steps[key].time)
     return name, steps[name].time
 
+
 def latest_settling(time, traces):
     """Latest time from which every trace stays within its tolerance of its final value.
 
@@ -212,6 +213,7 @@ def latest_settling(time, traces):
         if latest is None or moment > latest:
             latest, last = moment, name
     return float(latest), last
+
 
 # STABILITY
 def phase_margin(freq, loop_gain):
