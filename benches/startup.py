@@ -6,9 +6,9 @@ from pappixelcolumn import measure
 CODE = 8
 RAMP = 10e-6
 # The window runs 400 us past the 200 us limit. After start-up the anti-alias
-# nodes still drift with the high-pass corner, by about 0.5 mV from 300 to
-# 600 us at ss_cold_hv, and a 300 us window hid a node that leaves its
-# tolerance at 490 us there.
+# nodes still drift with the high-pass tail, by about 0.7 mV from 300 to 600 us
+# at ss_cold_hv, and a 300 us window once hid a node there that left its
+# tolerance at 490 us.
 WINDOW = 600e-6
 VDDP_TOLERANCE = 0.01
 AA_TOLERANCE = 5e-3
