@@ -6,14 +6,15 @@ PYTHON ?= python3
 # BLOCKS
 # Each netlist holds a block's xschem leaves, then its own subcircuit. The pixel
 # carries its two sub-blocks with it because it is the unit that is drawn.
-BLOCKS := pixel prbias colline colbuf scamp preg bias drivers
+BLOCKS := pixel strip prbias colline colbuf scamp preg bias drivers
 pixel_PARTS := pixamp aalpf pixel
+strip_PARTS := pixamp aalpf pixel strip
 DRIVER_CELLS := buf_2 inv_2
 
 LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist rtl sim test signoff clean
+.PHONY: all netlist rtl layout sim test signoff clean
 all: netlist rtl
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
@@ -41,6 +42,15 @@ build/netlist/drivers.spice: blocks/drivers.spice $(KITCELLS)
 	@mkdir -p $(@D)
 	$(PYTHON) -m pappixelcolumn.kitcells $(KITCELLS) $(DRIVER_CELLS) > $@.tmp
 	cat $@.tmp blocks/drivers.spice > $@ && rm -f $@.tmp
+
+# LAYOUT
+# Magic draws the pixel and the four-pixel strip; GDS stays in build/.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/strip.gds
+
+build/layout/strip.gds: layout/strip.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 
 # SEQUENCER
 rtl: build/rtl/seq.vvp

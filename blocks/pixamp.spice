@@ -1,7 +1,7 @@
 .subckt pixamp IN OUT PRST PRSTB VPR VDDP VSS
 
 * INPUT STAGE
-XCIN IN X sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 MF=1 m=1
+XCIN X IN sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 MF=1 m=1 ; X on the top plate, shielded by the bottom plate from the wiring below
 XINV1 X Y VDDP VSS pixamp_inv1 ; narrow NMOS keeps X below 100 fF with the Miller part
 XRST X Y PRST PRSTB VSS pixamp_rst
 XPR1 X Y VPR pixamp_pr ; wells on Y, so the step of VPR after FAST couples into Y and not into X
@@ -10,7 +10,7 @@ XBAL X VDDP pixamp_bal ; its p+ junctions source the leakage that the reset swit
 * SECOND STAGE
 * Gain is C2/CF, so the trim slope comes from INV1 alone and the process
 * spread of INV2 does not move the trim code.
-XC2 Y Z sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
+XC2 Z Y sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
 XCF Z OUT sky130_fd_pr__cap_mim_m3_1 W=2.68 L=2.68 MF=1 m=1
 XINV2 Z OUT VDDP VSS pixamp_inv2
 XRST2 Z OUT PRSTB pixamp_rstp ; PMOS in the OUT well, so no junction leaks into Z
