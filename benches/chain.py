@@ -5,7 +5,7 @@ import numpy as np
 
 from common import (
     COLUMN_DRIVE_ON, COLUMN_RAMP_TIME, NO_ROW, PRODUCTION_TEMP, PRODUCTION_VDD, ROWS,
-    corner, ngspice, preamble, report, static_column, trim,
+    corner, ngspice, preamble, report, row_net, static_column, trim,
 )
 from pappixelcolumn import measure
 
@@ -56,7 +56,7 @@ def measure_rows(where, code, full):
             "op",
             "let col = v(xcol.col)",
             "let offset = v(xcol.colb) - v(xcol.refl)",
-            f"let inv1 = v(xcol.xpix{row}.xamp.y) - v(xcol.xpix{row}.xamp.x)",
+            f"let inv1 = v({row_net(where, row, 'xamp.y')}) - v({row_net(where, row, 'xamp.x')})",
             "echo RESULT col $&col",
             "echo RESULT colb_refl $&offset",
             "echo RESULT inv1 $&inv1",

@@ -1,7 +1,9 @@
+import functools
 import os
+import re
 import statistics
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
@@ -33,6 +35,12 @@ class Corner:
     vdd: float
     temp: float
     sample: int | None
+    column: Path = ROOT / "blocks" / "column.spice"
+    pixel: Path | None = None  # schematic pixel, where the netlist does not define it
+    strip_rows: tuple = ()  # rows whose pixels are the strip's XPIX0 to XPIX3
+
+
+STRIP_INSTANCE = "xstrip"  # the strip inside the column, where it replaces pixels
 
 
 def corner():
@@ -55,6 +63,94 @@ def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
 
 
+# NETS INSIDE THE PIXEL
+class NetlistError(ValueError):
+    pass
+
+
+@dataclass
+class Subckt:
+    ports: list
+    instances: dict = field(default_factory=dict)  # name: (subckt, nodes)
+    words: set = field(default_factory=set)  # every net, and some model names and values
+
+
+@functools.lru_cache(maxsize=8)
+def subckts(text):
+    """Ports, instances and words of every subckt in a netlist, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = re.split(r";|\$ ", line, maxsplit=1)[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    found = {}
+    stack = []
+    for line in lines:
+        words = [word for word in re.split(r"\s*\S+\s*=", line, maxsplit=1)[0].split() if word != "params:"]
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            stack.append(Subckt(ports=words[2:], words=set(words[2:])))
+            found[words[1]] = stack[-1]
+        elif words[0] == ".ends" and stack:
+            stack.pop()
+        elif stack and not words[0].startswith("."):
+            stack[-1].words.update(words[1:])
+            if words[0].startswith("x"):
+                stack[-1].instances[words[0]] = (words[-1], words[1:-1])
+    return found
+
+
+def _resolve(cells, cell, path):
+    """ngspice's names along path below cell, or None where the net is absent."""
+    here = cells[cell]
+    if len(path) > 1 and path[0] in here.instances:
+        child, nodes = here.instances[path[0]]
+        below = _resolve(cells, child, path[1:]) if child in cells else None
+        if below is not None:
+            ports = cells[child].ports
+            # a port of the child is known by the parent's net
+            if len(below) == 1 and below[0] in ports and len(nodes) == len(ports):
+                return [nodes[ports.index(below[0])]]
+            return [path[0]] + below
+    flat = "_".join(path)
+    return [flat] if flat in here.words else None
+
+
+def pixel_net(netlist, net, strip_pixel=None):
+    """ngspice's name of a pixel's inner net below the pixel instance.
+
+    net is the schematic's path (aa, xamp.y), and netlist the text in use. An
+    extracted pixel is flat and names the net xamp_y. With strip_pixel the name
+    is below the strip instead, for its pixel XPIX<strip_pixel>.
+    """
+    cell = "pixel" if strip_pixel is None else "strip"
+    path = net.lower() if strip_pixel is None else f"xpix{strip_pixel}.{net.lower()}"
+    cells = subckts(netlist)
+    if cell not in cells:
+        raise NetlistError(f"the netlist defines no subckt {cell}")
+    found = _resolve(cells, cell, path.split("."))
+    if found is None:
+        raise NetlistError(f"subckt {cell} has no net {path}, nor {path.replace('.', '_')} as when flat")
+    return ".".join(found)
+
+
+def netlist_text(where):
+    paths = [where.netlist] + ([where.pixel] if where.pixel else [])
+    return "\n".join(Path(path).read_text() for path in paths)
+
+
+def row_net(where, row, net, top="xcol"):
+    """Probe of a net inside the pixel of a row, from the column's instance top."""
+    text = netlist_text(where)
+    if row in where.strip_rows:
+        return f"{top}.{STRIP_INSTANCE}.{pixel_net(text, net, strip_pixel=row)}"
+    return f"{top}.xpix{row}.{pixel_net(text, net)}"
+
+
 # DECK PIECES
 def preamble(where, production, noise=False):
     """Models and cells; production trims at 27 C and 1.8 V with the corner's process.
@@ -72,8 +168,10 @@ def preamble(where, production, noise=False):
     else:
         lines += [f".param vsup={where.vdd}"]
     lines.append(f".include {where.netlist}")
+    if where.pixel:
+        lines.append(f".include {where.pixel}")
     lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in OTHER_BLOCKS]
-    lines.append(f".include {ROOT}/blocks/column.spice")
+    lines.append(f".include {where.column}")
     return lines
 
 
@@ -164,17 +262,18 @@ def production_gain(where, code, offsets=None):
 
     offsets, a dict, receives COLB - REFL (V) with row 0 selected under the code.
     """
+    aa = {row: row_net(where, row, "aa") for row in ROWS}
     control = [
         ".control",
         "op",
         "let offset = v(xcol.colb) - v(xcol.refl)",
         "echo RESULT colb_refl $&offset",
         "ac lin 1 1000 1000",
-        "let tail = abs(v(xcol.colb)/v(xcol.xpix0.aa))",
+        f"let tail = abs(v(xcol.colb)/v({aa[0]}))",
     ]
     for row in ROWS:
         control += [
-            f"let gain = db(abs(v(xcol.xpix{row}.aa)/v(e{row})) * tail)",
+            f"let gain = db(abs(v({aa[row]})/v(e{row})) * tail)",
             "echo RESULT gain $&gain",
         ]
     control.append(".endc")

@@ -1,6 +1,7 @@
 import numpy as np
 
-from common import CLOCK_PERIOD, ROWS, SEQUENCER, corner, ngspice, preamble, report, static_column, whole_column
+from common import (CLOCK_PERIOD, ROWS, SEQUENCER, corner, netlist_text, ngspice, pixel_net, preamble, report,
+                    static_column, whole_column)
 from pappixelcolumn import measure
 
 CODE = 8
@@ -13,14 +14,18 @@ WINDOW = 600e-6
 VDDP_TOLERANCE = 0.01
 AA_TOLERANCE = 5e-3
 VPR_TOLERANCE = 5e-3
-AA_NODE = "aa"  # the anti-alias node inside each pixel
 PIXELS = [f"xpix{row}" for row in ROWS] + ["xpref"]
-PROBES = ["vddp"] + [f"{pixel}.{AA_NODE}" for pixel in PIXELS] + ["vpr"]  # inside the column
+
+
+def column_probes(where):
+    """VDDP, the anti-alias node of every pixel and VPR, inside the column."""
+    aa = pixel_net(netlist_text(where), "aa")
+    return ["vddp"] + [f"{pixel}.{aa}" for pixel in PIXELS] + ["vpr"]
 
 
 def final_values(where):
     """Operating point with PRST and FAST deasserted: the values the start-up must reach."""
-    probes = [f"v(xcol.{probe})" for probe in PROBES]
+    probes = [f"v(xcol.{probe})" for probe in column_probes(where)]
     control = [".control", "op"]
     for index, probe in enumerate(probes):
         control += [f"let value{index} = {probe}", f"echo RESULT final{index} $&value{index}"]
@@ -35,7 +40,7 @@ def final_values(where):
 def ramp_up(where):
     """Supply ramp with RST_N released at 90 %, through reset, PRST and FAST."""
     sources = [f"vel{row} bath{row} 0 0" for row in ROWS]
-    probes = [f"v(xdut.xcol.{probe})" for probe in PROBES]
+    probes = [f"v(xdut.xcol.{probe})" for probe in column_probes(where)]
     saved = probes + ["v(xdut.xcol.fast)"]
     lines = whole_column(where, CODE, 2, sources, ramp=RAMP)
     control = [".control", "save " + " ".join(saved), f"tran 100n {WINDOW:.6e}",
@@ -65,7 +70,7 @@ def main():
 
     # VDDP, every anti-alias node (the reference pixel's too) and VPR
     traces = []
-    for index, probe in enumerate(PROBES):
+    for index, probe in enumerate(column_probes(where)):
         if probe == "vddp":
             tolerance = VDDP_TOLERANCE * finals[index]
         elif probe == "vpr":
