@@ -14,7 +14,7 @@ DRIVER_CELLS := buf_2 inv_2
 LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist rtl layout sim test signoff clean
+.PHONY: all netlist rtl layout plot-layout sim test signoff clean
 all: netlist rtl
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
@@ -51,6 +51,12 @@ layout: build/layout/strip.gds
 build/layout/strip.gds: layout/strip.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+
+PYTHON_EXE ?= /opt/eda/bin/python
+plot-layout: doc/strip.png
+
+doc/strip.png: layout/plot.py build/layout/strip.gds
+	$(PYTHON_EXE) layout/plot.py build/layout/strip.gds $@
 
 # SEQUENCER
 rtl: build/rtl/seq.vvp

@@ -2,7 +2,7 @@
 
 * ANTI-ALIAS FOLLOWER
 XSF IN AA PBA BOOSTB VDD VSS aalpf_sf
-XCLP AA VSS sky130_fd_pr__cap_mim_m3_1 W=15.65 L=15.65 MF=1 m=1 ; 0.5 pF with 28 nS of follower gm at 1.2 nA
+XCLP AA VSS sky130_fd_pr__cap_mim_m3_1 W=22.74 L=10.75 MF=1 m=1 ; 0.5 pF with 28 nS of follower gm at 1.2 nA
 
 * ROW FOLLOWER
 * The follower M1 takes about 4 fC from AA when SEL rises. The dummy M3 (gate

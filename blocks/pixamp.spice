@@ -1,7 +1,7 @@
 .subckt pixamp IN OUT PRST PRSTB VPR VDDP VSS
 
 * INPUT STAGE
-XCIN X IN sky130_fd_pr__cap_mim_m3_1 W=23.3 L=23.3 MF=1 m=1 ; X on the top plate, shielded by the bottom plate from the wiring below
+XCIN X IN sky130_fd_pr__cap_mim_m3_1 W=30 L=18.09 MF=1 m=1 ; X on the top plate, shielded by the bottom plate from the wiring below
 XINV1 X Y VDDP VSS pixamp_inv1 ; narrow NMOS keeps X below 100 fF with the Miller part
 XRST X Y PRST PRSTB VSS pixamp_rst
 XPR1 X Y VPR pixamp_pr ; wells on Y, so the step of VPR after FAST couples into Y and not into X
