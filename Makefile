@@ -15,7 +15,7 @@ LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
 .PHONY: all netlist rtl layout plot-layout sim test signoff clean
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
 

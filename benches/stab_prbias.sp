@@ -46,7 +46,7 @@ xprb fast fastb vpr vddp nb pb vdd 0 prbias
 iinj xprb.b xprb.bg dc 0 ac 1
 
 * PIXEL LOAD
-* Eight pixels and the reference pixel on VPR, with the column line and the wire, as in the column.
+* Eight pixels and the reference pixel on VPR, with the column line, as in the column.
 xline col refl 0 nb vdd 0 colline
 xpix0 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpix1 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
@@ -57,8 +57,6 @@ xpix5 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpix6 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpix7 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpref 0 0 0 vdd vdd 0 vdd vdd vpr pba refl vddp vdd 0 pixel
-cwvpr vpr 0 50f
-cwvddp vddp 0 100f
 
 * CASES
 * FAST deasserted, the pixels on the loop through the switch, and FAST asserted,

@@ -53,7 +53,6 @@ xpix5 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpix6 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpix7 0 0 0 vdd 0 vdd vdd 0 vpr pba col vddp vdd 0 pixel
 xpref 0 0 0 vdd vdd 0 vdd vdd vpr pba refl vddp vdd 0 pixel
-cwire vddp 0 100f
 
 * CLOSED REGULATOR
 * The whole block with the same load, to show that the split halves sit at its operating point.
@@ -69,7 +68,6 @@ xpixref5 0 0 0 vdd 0 vdd vdd 0 vprref pba colref vddpref vdd 0 pixel
 xpixref6 0 0 0 vdd 0 vdd vdd 0 vprref pba colref vddpref vdd 0 pixel
 xpixref7 0 0 0 vdd 0 vdd vdd 0 vprref pba colref vddpref vdd 0 pixel
 xprefref 0 0 0 vdd vdd 0 vdd vdd vprref pba reflref vddpref vdd 0 pixel
-cwireref vddpref 0 100f
 
 .control
 foreach trim 0 15

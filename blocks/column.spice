@@ -46,12 +46,10 @@ xbuf COL COLB NB VDD VSS colbuf
 xamp COLB REFL AZ AZB AMP AMPB G0 G0B G1 G1B OUTP OUTN NB VDD VSS scamp
 
 * ESTIMATED WIRE LOADS
-cwcol COL VSS 50f
+* The column line and the VDDP, VPR and PBA rails run through the drawn pixels,
+* whose extraction carries them.
 cwrefl REFL VSS 30f
 cwcolb COLB VSS 30f
-cwvddp VDDP VSS 100f
-cwvpr VPR VSS 50f
-cwpba PBA VSS 50f
 cwnb NB VSS 50f
 cwpb PB VSS 50f
 .ends column

@@ -171,6 +171,14 @@ proc capacitors {} {
     foreach y {1.5 4.0 6.5 9.0 11.2} { via2 $::rail(VSS) $y }
     via2 31.14 21.2
     vwire m2 31.14 20.65 21.2 0.32
+
+    # VSS shields on metal4 between Clp's top plate (AA) and the Cin top plates
+    # (X) of this pixel and of the pixel below, tied to Clp's bottom-plate strip.
+    # Bare, the plates' edges coupled AA into X by 0.9 fF each, which raised
+    # the gain by 1 dB through positive feedback and the neighbour by -18 dB.
+    rect m4 7.2 11.75 31.98 12.35
+    rect m4 0.05 0.0 31.98 0.3
+    rect m4 31.5 0.0 31.98 12.35
 }
 
 proc stage2 {} {
