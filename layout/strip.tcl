@@ -150,7 +150,7 @@ proc capacitors {} {
     mim 30 18.09 0.34 13.06
     mim 22.74 10.75 7.6 0.77
     mim 4.3 4.3 1.66 4.99 180
-    mim 2.68 2.68 1.66 0.77 180
+    mim 2.45 2.45 1.66 0.77 180
 
     # Top plates come down through metal3 islands kept 1.34 um from every plate.
     foreach {x y} {0.3 10.415  5.96 3.2  5.96 0.9} {
@@ -161,7 +161,7 @@ proc capacitors {} {
     rect m3 5.68 2.9 6.24 3.5
     rect m3 5.68 0.6 6.24 1.2
     rect m4 0.05 10.14 0.8 13.5
-    rect m4 4.0 2.95 6.24 3.45
+    rect m4 3.6 2.75 6.24 3.45
     rect m4 5.25 3.0 5.65 5.45
     rect m4 5.68 0.7 8.2 1.2
 
