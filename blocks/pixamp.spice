@@ -11,7 +11,7 @@ XBAL X VDDP pixamp_bal ; its p+ junctions source the leakage that the reset swit
 * Gain is C2/CF, so the trim slope comes from INV1 alone and the process
 * spread of INV2 does not move the trim code.
 XC2 Z Y sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
-XCF Z OUT sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1 m=1
+XCF Z OUT sky130_fd_pr__cap_mim_m3_1 W=2.45 L=2.45 MF=1 m=1 ; the drawn wiring adds about 2 fF of feedback from OUT and AA into Z
 XINV2 Z OUT VDDP VSS pixamp_inv2
 XRST2 Z OUT PRSTB pixamp_rstp ; PMOS in the OUT well, so no junction leaks into Z
 XPR2 Z OUT VPR pixamp_pr
