@@ -14,8 +14,8 @@ DRIVER_CELLS := buf_2 inv_2
 LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist rtl layout plot-layout sim test signoff clean
-all: netlist rtl layout
+.PHONY: all netlist rtl layout extract plot-layout sim test signoff clean
+all: netlist rtl layout extract
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
 
@@ -50,6 +50,12 @@ layout: build/layout/strip.gds
 
 build/layout/strip.gds: layout/strip.tcl
 	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
+
+# The pixel extracted with distributed junction areas, for the start-up at 70 C
+extract: build/layout/pixel_distributed.spice
+
+build/layout/pixel_distributed.spice: layout/extract.tcl build/layout/strip.gds
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 
 PYTHON_EXE ?= /opt/eda/bin/python

@@ -5,7 +5,7 @@ XCIN X IN sky130_fd_pr__cap_mim_m3_1 W=30 L=18.09 MF=1 m=1 ; X on the top plate,
 XINV1 X Y VDDP VSS pixamp_inv1 ; narrow NMOS keeps X below 100 fF with the Miller part
 XRST X Y PRST PRSTB VSS pixamp_rst
 XPR1 X Y VPR pixamp_pr ; wells on Y, so the step of VPR after FAST couples into Y and not into X
-XBAL X VDDP pixamp_bal ; its p+ junctions source the leakage that the reset switch sinks at 70 C
+XBAL X VDDP pixamp_bal ; its p+ junctions source the leakage that the reset switch sinks at 70 C; W=0.9 balances the drawn junctions
 
 * SECOND STAGE
 * Gain is C2/CF, so the trim slope comes from INV1 alone and the process

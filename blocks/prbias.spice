@@ -30,6 +30,6 @@ rfb B BG sky130_fd_pr__res_generic_m1 W=0.5 L=2
 * cure: over 20 to 40 us it leaves 6 to 7 mV at ss_cold, because the wells on
 * INV1's output couple into it while the pseudo-resistors still conduct weakly.
 XTG VPRL VPR FASTB FAST VDD VSS prbias_tg
-XCB FASTB VPR sky130_fd_pr__cap_mim_m3_1 W=7.7 L=7.7 MF=1 m=1 ; the drawn VPR rail adds about 16 fF a pixel to the divider
+XCB FASTB VPR sky130_fd_pr__cap_mim_m3_1 W=8.8 L=8.8 MF=1 m=1 ; the drawn VPR rail adds about 16 fF a pixel to the divider
 XCF VPR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1 ; outweighs the pixels' gates, so the step is a ratio of MIM capacitors times VDDD
 .ends

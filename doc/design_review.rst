@@ -77,7 +77,7 @@ Plan review
      - A 3 nA follower needs 1.65 pF of Clp, which does not fit a 25 um pixel.
      - medium
      - The follower runs at about 1 nA with about 0.55 pF, in a pixel of at most 32 um x 32 um.
-     - not yet covered: the drawn strip
+     - the drawn pixel is 32 um x 32 um (make layout prints it); strip
    * - DR9
      - A tone measurement per trim step takes hours of whole-column transient per trim.
      - high
@@ -356,7 +356,7 @@ no fault in the prbias loop or in the chain testbench's single draw.
      - A layout rule: VPR's coupling to X and to Z stays below 0.05 fF each beyond the devices'
        own overlap, VPR is kept off Cin's and C2's plates or shielded with VSS, and startup runs
        on the extracted pixel.
-     - not yet covered: the drawn strip (pending)
+     - the extracted pixel: 0.048 fF into X and 0.028 fF into Z; startup runs on it
    * - P3
      - The settling testbench's step was 78 to 86 % of full scale and anything above half of it
        was accepted.

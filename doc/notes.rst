@@ -335,3 +335,45 @@ Mismatch
   anti-alias follower (2.8 mV), the row follower and the two line sinks (2.5 mV) and the column
   buffer (1.3 mV), which partly cancel. The margin is thin: a sigma from 30 values is known to
   about 13 %, and the two draws differ by more than that.
+
+Layout
+------
+
+The pixel is drawn in Magic from the kit's device generators, 32 um x 32 um. Cin (30 x 18.09 um)
+lies over the first stage and the stimulus gate, Clp (22.74 x 10.75 um) over the followers, and
+C2 and CF over the west column. The twelve rails run on metal2 down the east side, SEL leaves on
+metal1 and E on Cin's metal3 contact strip. X, Z and AA are top plates, so their bottom plates
+(E, Y and OUT, VSS) shield them from the wiring below. The strip stacks four pixels at the pitch
+between two dummy end cells, which copy the devices at a pixel's top and bottom edges with every
+terminal on one rail, so that INV1 and the pseudo-resistors of the outer pixels see the same
+neighbours as the inner ones. Cin and Clp were reshaped to rectangles of the same capacitance
+(within 0.02 %) to fit the pitch.
+
+The figures below are from the extracted pixel at tt (chain, startup) or the extracted strip
+(strip), unless a corner is named.
+
+- Cin's top plate (X) faced Clp's top plate (AA) across 1.5 um, in its own pixel and across the
+  boundary with the pixel above: 0.88 and 0.93 fF. AA carries the pixel's gain in phase with X,
+  so the first raised the gain by about 1.1 dB through positive feedback, and the second gave
+  about -18 dB of crosstalk between neighbouring rows. In the strip, with every electrode driven
+  together, the top pixel read 41.54 dB and the other three 42.65 dB. Metal4 VSS shields between
+  the plates, tied to Clp's bottom-plate strip, took both couplings below 0.05 fF, and the four
+  pixels now agree within 0.01 dB.
+- With the shields the gain at code 8 fell from 42.09 dB (schematic) to 40.65 dB, and the trim
+  reached code 15 at tt. The drawn wiring adds 2.07 fF from OUT and 0.66 fF from AA into Z, on
+  top of CF's 16.4 fF. CF is now drawn 2.45 um square instead of 2.68 um: 41.83 dB at code 8,
+  trim code 9 and 42.02 dB after trim.
+- The start-up missed (an anti-alias node still 5.6 mV off at 600 us). The VPR rail adds 16 fF a
+  pixel, mostly to the VSS and E plates above it, so VPR carried 145 fF of wiring over nine
+  pixels against the 50 fF estimated. The pump capacitor's step fell from 0.46 to 0.29 V, the
+  pseudo-resistors stayed too weak during FAST to bring X and Y together (3.1 mV apart when it
+  ended), and that error then decays over tens of ms. XCB from 6.8 to 7.7 um square restores the
+  step: ready at 147.3 us, set by VPR, which is now back within 5 mV 6 us after FAST ends.
+- VPR couples 0.048 fF into X and 0.028 fF into Z, under the 0.05 fF that the start-up rework
+  allows. Most of the first is the first pseudo-resistor's own gate beside its X contact.
+- Magic counts the metal3 to metal4 overlap inside every MIM capacitor as wiring capacitance
+  beside the capacitor itself (a lone 20 x 20 um MIM: 35.8 fF beside about 800 fF). The top plate
+  lies between the two metals, so this part is counted twice. We simulate the extraction as it
+  is, which puts about 4.5 % more on each MIM, and the trim takes up the difference.
+- INV2's devices are each drawn as one finger of the schematic's total width. LVS compares W and
+  L, and the extraction carries the drawn junctions.

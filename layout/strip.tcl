@@ -249,7 +249,12 @@ proc prpair {name x y} {
     mos ${name}b sky130_fd_pr__pfet_01v8_lvt 0.42 1 [expr {$x + 1.9}] $y 1 0
     set y [ty ${name}a s]
     hwire m1 $y [tx ${name}a d] [tx ${name}b s]
-    hwire m1 [ty ${name}a gt] $x [expr {$x + 1.9}]
+    # The gates join 0.6 um above their contacts, away from the middle node,
+    # whose charge from the VPR step at the end of FAST would reach X.
+    set top [expr {[ty ${name}a gt] + 0.6}]
+    vwire m1 $x [ty ${name}a gt] $top
+    vwire m1 [expr {$x + 1.9}] [ty ${name}a gt] $top
+    hwire m1 $top $x [expr {$x + 1.9}]
     hwire m1 $y [tx ${name}b d] [expr {$x + 3.3}]
     tap n [expr {$x + 3.3}] $y 0.17 0.5
     rect nwell [expr {$x - 1.1}] [expr {$y - 0.62}] [expr {$x + 3.75}] [expr {$y + 1.0}]
@@ -263,7 +268,7 @@ proc stage1 {} {
     mos P1 sky130_fd_pr__pfet_01v8_lvt 7.5 1.5 4.0 18.07 0 1
     mos N4 sky130_fd_pr__nfet_01v8 0.42 0.15 8.2 12.0 0 1
     mos N3 sky130_fd_pr__nfet_01v8 0.42 0.3 9.5 12.0 0 1
-    mos BAL sky130_fd_pr__pfet_01v8 1.05 0.5 6.4 16.0 1 0
+    mos BAL sky130_fd_pr__pfet_01v8 0.9 0.5 6.4 16.0 1 0
     prpair PR1 9.8 15.2
 
     # X
@@ -459,6 +464,11 @@ proc draw_pixel {} {
     rail_labels 0.3
     label_at SEL m1 31.8 4.3
     label_at E m3 31.14 21.2
+
+    # the anti-alias node, named for the start-up testbench's probes
+    pad m2 6.16 0.7 0.23 0.23
+    box 6.16um 0.7um 6.16um 0.7um
+    label aa c m2
 }
 
 # DUMMY END CELLS
