@@ -367,10 +367,62 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
   pixel, mostly to the VSS and E plates above it, so VPR carried 145 fF of wiring over nine
   pixels against the 50 fF estimated. The pump capacitor's step fell from 0.46 to 0.29 V, the
   pseudo-resistors stayed too weak during FAST to bring X and Y together (3.1 mV apart when it
-  ended), and that error then decays over tens of ms. XCB from 6.8 to 7.7 um square restores the
-  step: ready at 147.3 us, set by VPR, which is now back within 5 mV 6 us after FAST ends.
-- VPR couples 0.048 fF into X and 0.028 fF into Z, under the 0.05 fF that the start-up rework
-  allows. Most of the first is the first pseudo-resistor's own gate beside its X contact.
+  ended), and that error then decays over tens of ms. XCB from 6.8 to 7.7 um square restored
+  the step at tt (ready at 147.3 us). The pump's size was then tried at 7.7, 8.2 and 8.8 um
+  square once the junctions and the gate wiring below were fixed (table). It is 8.2 um, for
+  steps of 0.38 to 0.47 V over the corners.
+- At 70 C the anti-alias nodes drifted by 8 to 9 mV over the 600 us window (ss_hot, ff_hot). In
+  the operating point INV1 sat 67 mV off its trip point (chain's inv1_out_minus_in_mv), against
+  0.2 mV on the schematic: the junction leakage on X no longer balanced, and after FAST Y creeps
+  towards the new balance over ms and drags the second stage with it. The cause is the
+  extraction. For a transistor whose source and drain share a node, Magic's ext2spice (without
+  -d) writes the diffusion area of the whole node on one terminal while the node's other devices
+  keep their own, so the balance junction and the reset dummy count twice (p+ 1.03 against
+  0.64 um2 drawn, n+ 0.61 against 0.37 um2 with the balance junction at 0.9 um). With -d each
+  terminal gets its own share. On that extraction X sat 24 mV off at ss_hot, because the drawn
+  junction perimeters differ from the schematic's formulas; a balance junction of 0.9 um
+  instead of 1.05 um brings it within 1 mV at ss_hot and ff_hot. The start-up at 70 C stays
+  open on signoff's extraction, and signoff/junctions.toml runs it on the extraction with -d
+  (layout/extract.tcl).
+- With the junctions balanced, ss_hot was still 4.9 mV off over the window and was ready only at
+  487 us. The VPR step at the end of FAST puts charge into X through the drawn wiring, 0.05 fF
+  directly and 0.13 fF into the first pseudo-resistor's middle node, which shares it with X over
+  ms. The two gates are now joined 0.6 um above their contacts instead of beside the middle
+  node (0.08 fF), and ss_hot is ready at 152 us.
+- At 0 C the anti-alias nodes settle 3.4 to 5.1 mV above their operating point from 300 us on,
+  whatever the pump's size, and ss_cold_hv (crossings) misses by about 0.1 mV. During FAST they
+  sit 11 mV above it, the return takes them 3 to 7 mV below it, and they then creep back up over
+  200 us. The pump's step moves this by less than 1 mV:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - XCB (um square)
+       - ss_cold ready (us)
+       - ss_cold_hv ready (us)
+       - ss_cold_hv at 450 us (mV)
+       - ss_hot, distributed junctions (us)
+     * - 7.7
+       - 166.2
+       - 594.5
+       - +4.6
+       - 152.0
+     * - 8.2
+       - 176.3
+       - 600 (not settled)
+       - +5.1
+       - 152.0
+     * - 8.8
+       - 179.7
+       - 600 (not settled)
+       - +6.3
+       - 152.0
+
+  Each was one startup run at that corner on the extracted pixel. The start-up at ss_cold_hv
+  stays open with these three attempts.
+- VPR couples 0.0499 fF into X and 0.028 fF into Z, just under the 0.05 fF that the start-up
+  rework allows for each. Most of the first is the first pseudo-resistor's own gate beside its X
+  contact, so the start-up at every corner is the figure that counts.
 - Magic counts the metal3 to metal4 overlap inside every MIM capacitor as wiring capacitance
   beside the capacitor itself (a lone 20 x 20 um MIM: 35.8 fF beside about 800 fF). The top plate
   lies between the two metals, so this part is counted twice. We simulate the extraction as it

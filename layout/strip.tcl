@@ -252,9 +252,9 @@ proc prpair {name x y} {
     # The gates join 0.6 um above their contacts, away from the middle node,
     # whose charge from the VPR step at the end of FAST would reach X.
     set top [expr {[ty ${name}a gt] + 0.6}]
-    vwire m1 $x [ty ${name}a gt] $top
+    vwire m1 [expr {$x + 0.5}] [ty ${name}a gt] $top
     vwire m1 [expr {$x + 1.9}] [ty ${name}a gt] $top
-    hwire m1 $top $x [expr {$x + 1.9}]
+    hwire m1 $top [expr {$x + 0.5}] [expr {$x + 1.9}]
     hwire m1 $y [tx ${name}b d] [expr {$x + 3.3}]
     tap n [expr {$x + 3.3}] $y 0.17 0.5
     rect nwell [expr {$x - 1.1}] [expr {$y - 0.62}] [expr {$x + 3.75}] [expr {$y + 1.0}]
