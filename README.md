@@ -106,16 +106,18 @@ The rows that are not met yet, and every part not built yet, are listed in signo
 
 ## Using it
 
-    make sim     # the whole column at typical, with its figures
-    make test    # what CI runs: unit tests, then signoff on every configuration
+    make layout       # the pixel and the strip in Magic, into build/layout; prints the pixel's size
+    make sim          # the whole column at typical, with its figures
+    make test         # what CI runs: unit tests, then signoff on every configuration
+    make plot-layout  # doc/strip.png from the drawn strip
 
 On 8 cores `make test` took 20 minutes and 136 CPU-minutes in the run above; .ci/run prints both.
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list. The build also needs ngspice with
-XSPICE and Icarus Verilog's d_cosim library, Icarus Verilog, xschem and the sky130A PDK under
-$PDK_ROOT. .ci/run installs the Python packages (numpy, pytest).
+XSPICE and Icarus Verilog's d_cosim library, Icarus Verilog, xschem, Magic, Netgen, KLayout and
+the sky130A PDK under $PDK_ROOT. .ci/run installs the Python packages (numpy, pytest).
 
 ## Files
 
@@ -124,8 +126,9 @@ $PDK_ROOT. .ci/run installs the Python packages (numpy, pytest).
 | blocks/ | SPICE subcircuits, one block a file, and the column and macro compositions |
 | xschem/ | transistor leaf cells of the blocks |
 | rtl/ | the sequencer |
+| layout/ | Magic script of the pixel and the strip, the pixel's extraction with its own junctions, the strip plot |
 | benches/ | ngspice decks and command testbenches |
 | pappixelcolumn/ | trim search, measurements, ngspice runner |
 | tests/ | pytest, with cases/ (decks the tests run) and faults/ (planted faults) |
-| signoff/ | column.toml, crossings.toml, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | column.toml, crossings.toml, strip.toml, junctions.toml, the locked limits and the pending list |
+| doc/ | design review, design notes and the strip plot |
