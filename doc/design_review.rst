@@ -310,7 +310,8 @@ design notes. The start-up is kept as a row at the crossings (signoff/crossings.
        ff_hot_rhigh (ready at 291 to 297 us).
      - high
      - A fixed MIM capacitor on VPR makes the step a ratio of MIM capacitors, 0.35 to 0.46 V.
-     - startup at the four crossings
+     - startup at the four crossings; on the extracted pixel ss_cold_rlow is met and the other
+       three are open (signoff/pending)
    * - X3
      - With X2 fixed, ss_cold_hv was still ready only at 594 us: the selected pixel's
        anti-alias node sat +4.1 mV off its level through its slot, because the MIM capacitor
@@ -319,7 +320,7 @@ design notes. The start-up is kept as a row at the crossings (signoff/crossings.
      - high
      - An NMOS dummy on SEL, whose channel goes away when SEL rises, returns a charge that tracks
        the follower's (-1.2 to +0.4 mV over the corners). Ready is 177 us at ss_cold_hv.
-     - startup at ss_cold_hv
+     - startup at ss_cold_hv, open on the extracted pixel (signoff/pending)
 
 Review of the start-up rework
 -----------------------------
@@ -347,7 +348,8 @@ no fault in the prbias loop or in the chain testbench's single draw.
      - high
      - The kick is fixed at its cause (X3). The drift after the window is bounded by the 5 ms
        runs and recorded in the design notes.
-     - startup at ss_cold_hv; the 5 ms runs are outside CI
+     - startup at ss_cold_hv, open on the extracted pixel (about 5 mV, design notes, Layout); the
+       5 ms runs are outside CI
    * - P2
      - The step return puts any wiring coupling from VPR to INV1's input (X) or INV2's input (Z)
        straight onto the anti-alias node: 0.05 fF leaves 2.8 mV and 0.2 fF 9.7 to 14 mV, decaying

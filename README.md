@@ -57,50 +57,90 @@ while AMP is asserted; the N half does the reverse.
 
 After RST_N is released, and after every change of the synchronised TRIM code, the pixels are
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
-During FAST the pseudo-resistor bias VPR sits about 0.4 V below its own level, and it steps back
-within 1 us when FAST ends, so the column is ready about 140 to 180 us after the supply ramp.
+During FAST the pseudo-resistor bias VPR sits 0.38 to 0.47 V below its own level, and it is back
+within 5 mV of it 6 to 8 us after FAST ends, so the column is ready about 150 to 180 us after the
+supply ramp.
+
+## Layout
+
+The pixel and a strip of four pixels are drawn by a Magic script from the kit's device
+generators (`make layout`, GDS in build/layout). The strip stacks the pixels on one column line
+with the rails running through, between two dummy end cells, and brings out each row's select
+and electrode. doc/strip.png shows it, drawn by `make plot-layout`. The layout's own figures
+are from the clean run named below (signoff/strip.toml).
+
+| figure | value | from |
+|---|---|---|
+| pixel pitch (limit 32 um x 32 um) | 32.0 um x 32.0 um | make layout |
+| strip, four pixels and two dummy end cells | 32.0 um x 145.2 um, 4646.4 um2 | strip (lvs) |
+| DRC, the kit's KLayout deck and Magic | clean, pixel and strip | strip (drc) |
+| LVS, netgen against the schematic | match, pixel and strip | strip (lvs) |
+| extracted wiring, capacitance only | 263.8 fF a pixel, 1093.6 fF the strip | strip (pex) |
+| VPR coupling into INV1's and INV2's inputs | 0.0499 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
+| gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.28 to 41.29 (tt), 40.58 to 40.59 (ss_cold), 41.27 to 41.28 (ss_hot), 41.44 to 41.45 (ff_hot) dB | strip |
+
+The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3 and
+keeps the other rows schematic. Their gain sits 0.7 to 1 dB below the column's rows in the
+results below, because the production trim takes the median of all eight rows and the
+schematic pixels read about 1.4 dB higher than the drawn ones at the same code.
 
 ## Results
 
-Figures from the schematic (no layout is drawn yet), in ngspice, from one run of `make test` on a
-clean clone: the testbenches named in signoff/column.toml, over the four locked corners (tt;
-ss_cold: ss, 0 C, 1.62 V, passives high; ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot: ff,
-70 C, 1.98 V, passives low). Each corner trims at 27 C and 1.8 V with its own process, as in
-production. The full table is build/signoff/column/spec/table.md after a run.
+Figures from ngspice, from one run of `make test` on a clean clone: the testbenches named in
+signoff/column.toml, over the four locked corners (tt; ss_cold: ss, 0 C, 1.62 V, passives high;
+ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot: ff, 70 C, 1.98 V, passives low). Every pixel of
+the column, the reference pixel included, is the netlist that signoff extracts from the drawn
+pixel (extracted); the other blocks are schematic with estimated wire loads. Each corner trims at
+27 C and 1.8 V with its own process, as in production. The full table is
+build/signoff/column/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | testbench |
 |---|---|---|---|---|---|---|
 | rows read correctly at every gain code, whole column with sequencer | 8 | 8 | 8 | 8 | 8 | column |
-| trim code found at 27 C and 1.8 V | | 8 | 9 | 9 | 7 | chain |
-| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 42.09 | 41.61 | 42.21 | 41.43 | chain |
-| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.72 | 13.37 | 9.35 | 8.32 | chain |
-| gain at 5 kHz against 1 kHz | at least -3 dB | -1.26 | -1.87 | -1.69 | -1.08 | chain |
-| upper -3 dB corner (stretch) | 5 to 10 kHz | 8.40 | 6.57 | 7.14 | 9.17 | chain |
-| high-pass corner (printed) | | 6.6 Hz | 5.0 Hz | 15.1 Hz | 18.3 Hz | chain |
-| settling to 1 mV after a row step of 1.44 to 1.56 V (18 dB) | 5.4 us | 1.24 | 1.24 | 1.37 | 1.03 | settle |
-| start-up to ready, VPR included | 200 us | 142.6 | 164.8 | 151.4 | 141.3 | startup |
-| pixel power from VDDP | 6 uW | 0.10 | | | | column |
-| column power from VDD | 250 uW | 90.3 | | | | column |
+| trim code found at 27 C and 1.8 V | | 9 | 10 | 10 | 8 | chain |
+| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 42.02 | 41.56 | 42.42 | 42.02 | chain |
+| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.53 | 12.05 | 9.25 | 8.57 | chain |
+| gain at 5 kHz against 1 kHz | at least -3 dB | -1.40 | -1.98 | -1.84 | -1.22 | chain |
+| upper -3 dB corner (stretch) | 5 to 10 kHz | 7.97 | 6.40 | 6.78 | 8.63 | chain |
+| high-pass corner (printed) | | 4.7 Hz | 3.4 Hz | 18.0 Hz | 22.0 Hz | chain |
+| settling to 1 mV after a row step of 1.41 to 1.52 V (18 dB) | 5.4 us | 1.24 | 1.24 | 1.38 | 1.01 | settle |
+| start-up to ready, VPR included | 200 us | 147.3 | 176.3 | open | open | startup |
+| start-up, pixel extracted with its own junctions (stand-in) | 200 us | | | 152.0 | 148.0 | startup (junctions) |
+| pixel power from VDDP | 6 uW | 0.12 | | | | column |
+| column power from VDD | 250 uW | 90.5 | | | | column |
 | phase margin: column buffer (deg) | 45 | 78.8 | 84.9 | 80.9 | 70.9 | stab_colbuf |
 | phase margin: SC amplifier halves, every gain code (deg) | 45 | 79.9 | 83.0 | 81.7 | 77.5 | stab_scamp |
-| phase margin: regulator at codes 0 and 15 (deg) | 45 | 69.0 | 68.2 | 67.0 | 82.5 | stab_preg |
+| phase margin: regulator at codes 0 and 15 (deg) | 45 | 68.5 | 67.8 | 66.6 | 80.6 | stab_preg |
 | phase margin: pseudo-resistor bias, FAST on and off (deg) | 45 | 78.7 | 79.8 | 79.3 | 77.7 | stab_prbias |
+
+The start-up at 70 C is open on the pending list because of the extraction, not the circuit.
+Magic's ext2spice, as signoff runs it, gives a transistor whose source and drain share a node the
+diffusion of the whole node while the node's other devices keep their own, so the junctions on
+INV1's input count twice. Their leakage then puts INV1 45 mV off its trip point (chain prints
+inv1_out_minus_in_mv), and the anti-alias nodes drift for ms after FAST (600 us, not settled).
+signoff/junctions.toml runs the start-up on the same layout, extracted by layout/extract.tcl
+with each terminal's own junctions (ext2spice -d), and holds it there at ss_hot and ff_hot.
 
 The mismatch run takes 30 fixed-seed samples at ss_cold, each trimmed on its own (chain). All 30
 keep every row within 37 to 47 dB and COL inside the column buffer's input range, against the
-limit of 28, and the sigma of COLB - REFL over the samples is 3.31 mV against the architecture's
+limit of 28, and the sigma of COLB - REFL over the samples is 4.73 mV against the architecture's
 budget of 5 mV. Each sample's trim decks and its measurement deck see one mismatch draw: the
 chain testbench repeats the trim's operating point and compares COLB - REFL in both decks.
 
-The untrimmed gain at code 8 spreads from 41.89 dB (ss) to 42.35 dB (ff) at 27 C. The column power is 81 to 100 uW at the other
-corners (column, not a limit there).
+The untrimmed gain at code 8 spreads from 41.80 dB (ss) to 41.90 dB (ff) at 27 C. The column
+power is 81 to 101 uW at the other corners (column, not a limit there).
 
 Beside the locked corners, signoff/crossings.toml runs the start-up and the four loops at four
 crossings that the specification's ranges allow: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V with
 the passives low, ss at 0 C and 1.62 V with the passives low, and ff at 70 C and 1.98 V with the
-passives high. In the same run the column is ready at 141.3 to 177.0 us there (ss_cold_hv the
-slowest) and every loop keeps at least 65.4 deg of phase margin. The pixel chain (gain, noise,
-droop) held at every crossing in a run outside CI; the figures are in the design notes.
+passives high. Every loop keeps at least 64.9 deg of phase margin there. The column is ready at
+172.9 us at ss_cold_rlow. At ss_cold_hv the anti-alias nodes settle about 5 mV from their
+operating point (open, with three recorded attempts), and the two 70 C crossings are open for the
+extraction's junctions as above. On the extraction with its own junctions they were ready at
+147.3 us (ff_hot_lv) and 150.0 us (ff_hot_rhigh) in a run of the stand-in with those corners
+added, which CI leaves out for its time. The pixel
+chain (gain, noise, droop) held at every crossing in a run on the schematic, before the pixel was
+drawn; the figures are in the design notes.
 
 The rows that are not met yet, and every part not built yet, are listed in signoff/pending.
 
@@ -111,7 +151,7 @@ The rows that are not met yet, and every part not built yet, are listed in signo
     make test         # what CI runs: unit tests, then signoff on every configuration
     make plot-layout  # doc/strip.png from the drawn strip
 
-On 8 cores `make test` took 20 minutes and 136 CPU-minutes in the run above; .ci/run prints both.
+On 8 cores `make test` took CIWALL minutes and CICPU CPU-minutes in the run above; .ci/run prints both.
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
