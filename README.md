@@ -82,7 +82,7 @@ are from the clean run named below (signoff/strip.toml).
 The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3 and
 keeps the other rows schematic. Their gain sits 0.7 to 1 dB below the column's rows in the
 results below, because the production trim takes the median of all eight rows and the
-schematic pixels read about 1.4 dB higher than the drawn ones at the same code.
+schematic pixels read about 1.5 dB higher than the drawn ones at the same code.
 
 ## Results
 
@@ -151,7 +151,8 @@ The rows that are not met yet, and every part not built yet, are listed in signo
     make test         # what CI runs: unit tests, then signoff on every configuration
     make plot-layout  # doc/strip.png from the drawn strip
 
-On 8 cores `make test` took CIWALL minutes and CICPU CPU-minutes in the run above; .ci/run prints both.
+On 8 cores `make test` took 30 minutes and 176 CPU-minutes in the run above (two earlier runs of
+nearly the same testbenches took 160 and 204 CPU-minutes); .ci/run prints both.
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
