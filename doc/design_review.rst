@@ -358,7 +358,7 @@ no fault in the prbias loop or in the chain testbench's single draw.
      - A layout rule: VPR's coupling to X and to Z stays below 0.05 fF each beyond the devices'
        own overlap, VPR is kept off Cin's and C2's plates or shielded with VSS, and startup runs
        on the extracted pixel.
-     - the extracted pixel: 0.0499 fF into X and 0.028 fF into Z; startup runs on it
+     - the extracted pixel: 0.0496 fF into X and 0.028 fF into Z; startup runs on it
    * - P3
      - The settling testbench's step was 78 to 86 % of full scale and anything above half of it
        was accepted.

@@ -388,7 +388,7 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
   487 us. The VPR step at the end of FAST puts charge into X through the drawn wiring, 0.05 fF
   directly and 0.13 fF into the first pseudo-resistor's middle node, which shares it with X over
   ms. The two gates are now joined 0.6 um above their contacts instead of beside the middle
-  node (0.08 fF), and ss_hot is ready at 152 us.
+  node (0.09 fF), and ss_hot is ready at 152 us.
 - At 0 C the anti-alias nodes settle 3.4 to 5.1 mV above their operating point from 300 us on,
   whatever the pump's size, and ss_cold_hv (crossings) misses by about 0.1 mV. During FAST they
   sit 11 mV above it, the return takes them 3 to 7 mV below it, and they then creep back up over
@@ -420,7 +420,7 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
 
   Each was one startup run at that corner on the extracted pixel. The start-up at ss_cold_hv
   stays open with these three attempts.
-- VPR couples 0.0499 fF into X and 0.028 fF into Z, just under the 0.05 fF that the start-up
+- VPR couples 0.0496 fF into X and 0.028 fF into Z, just under the 0.05 fF that the start-up
   rework allows for each. Most of the first is the first pseudo-resistor's own gate beside its X
   contact, so the start-up at every corner is the figure that counts.
 - Magic counts the metal3 to metal4 overlap inside every MIM capacitor as wiring capacitance

@@ -76,7 +76,7 @@ are from the clean run named below (signoff/strip.toml).
 | DRC, the kit's KLayout deck and Magic | clean, pixel and strip | strip (drc) |
 | LVS, netgen against the schematic | match, pixel and strip | strip (lvs) |
 | extracted wiring, capacitance only | 263.8 fF a pixel, 1093.6 fF the strip | strip (pex) |
-| VPR coupling into INV1's and INV2's inputs | 0.0499 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
+| VPR coupling into INV1's and INV2's inputs | 0.0496 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
 | gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.28 to 41.29 (tt), 40.58 to 40.59 (ss_cold), 41.27 to 41.28 (ss_hot), 41.44 to 41.45 (ff_hot) dB | strip |
 
 The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3 and
