@@ -158,7 +158,7 @@ The sign-off needs `signoff`, which the project does not contain: it is the team
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the pending list. The build also needs ngspice with
 XSPICE and Icarus Verilog's d_cosim library, Icarus Verilog, xschem, Magic, Netgen, KLayout and
-the sky130A PDK under $PDK_ROOT. .ci/run installs the Python packages (numpy, pytest).
+the sky130A PDK under $PDK_ROOT. .ci/run installs the Python packages (numpy, numba, pytest).
 
 ## Files
 
