@@ -135,6 +135,72 @@ def measure_rows(where, code, full):
     return ChainResult(rows, found["production_colb_refl"][0], buffer_range)
 
 
+# LIGHT MEASUREMENT
+# node ratios of the pixel chain at 1 kHz, stage by stage: (output, input)
+STAGE_NODES = {
+    "input_divider": ("xamp.x", "E"),
+    "inv1": ("xamp.y", "xamp.x"),
+    "c2_cf": ("out", "xamp.y"),
+    "anti_alias": ("aa", "out"),
+    "row_follower": ("COL", "aa"),
+    "column_buffer": ("COLB", "COL"),
+}
+TAIL_STAGES = ("row_follower", "column_buffer")  # row 0's follower and the buffer serve every row
+
+
+def stage_net(where, row, node):
+    if node == "E":
+        return f"e{row}"
+    if node in ("COL", "COLB"):
+        return f"xcol.{node.lower()}"
+    return row_net(where, row, node)
+
+
+def light_rows(where, code):
+    """1 kHz gain of every row and of its stages at the corner, from one operating point.
+
+    Every electrode is driven and row 0 is selected, as in the production
+    trim: a row's gain is its pixel's own gain from E to its anti-alias node
+    times the gain of row 0's follower and the column buffer. Without
+    mismatch the rows' followers are one circuit. There is no noise analysis
+    and no buffer sweep, so this costs one operating point and one frequency.
+    """
+    aa = {row: row_net(where, row, "aa") for row in ROWS}
+    control = [
+        ".control",
+        "op",
+        "let col = v(xcol.col)",
+        "let offset = v(xcol.colb) - v(xcol.refl)",
+        "echo RESULT col $&col",
+        "echo RESULT colb_refl $&offset",
+        "ac lin 1 1000 1000",
+        f"let tail = abs(v(xcol.colb)/v({aa[0]}))",
+    ]
+    for row in ROWS:
+        control += [f"let gain = db(abs(v({aa[row]})/v(e{row})) * tail)", "echo RESULT gain $&gain"]
+        for name, nodes in STAGE_NODES.items():
+            output, source = (stage_net(where, 0 if name in TAIL_STAGES else row, node) for node in nodes)
+            control += [f"let stage = db(abs(v({output})/v({source})))", f"echo RESULT stage_{name} $&stage"]
+    control.append(".endc")
+
+    lines = preamble(where, production=False) + static_column(code, stimulus=False) + control
+    deck = "\n".join(["* chain at the corner, one operating point"] + lines + [".end", ""])
+    output = ngspice.run(deck, where.folder / "chain", "light")
+    temperatures = ngspice.analysis_temperatures(output)
+    if any(abs(t - where.temp) > 1e-6 for t in temperatures):
+        raise ngspice.SimulationError(f"analyses ran at {sorted(set(temperatures))} C, expected {where.temp} C")
+    names = ["col", "colb_refl", "gain"] + [f"stage_{name}" for name in STAGE_NODES]
+    found = ngspice.results(output, names)
+    counts = {"col": 1, "colb_refl": 1}
+    if any(len(found[name]) != counts.get(name, len(ROWS)) for name in names):
+        raise ngspice.SimulationError("the light chain deck printed a wrong number of results")
+    rows = []
+    for row in ROWS:
+        stages = {name: found[f"stage_{name}"][row] for name in STAGE_NODES}
+        rows.append(dict(gain_1k_db=found["gain"][row], stages=stages))
+    return rows, found["col"][0], 1000.0 * found["colb_refl"][0]
+
+
 def electrode_noise_uvrms(temp_c):
     """Thermal noise of the electrode model itself, 300 Hz to 5 kHz."""
     freq = np.linspace(300.0, 5000.0, 2000)

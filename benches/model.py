@@ -1,0 +1,654 @@
+import math
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from common import PRODUCTION_TEMP, PRODUCTION_VDD, ROOT, ROWS, code_bits, corner, ngspice, report, trim
+
+sys.path.insert(0, str(ROOT))
+from pappixelcolumn import model  # noqa: E402
+
+import chain  # noqa: E402
+
+FREQ = 1000.0
+NOISE_SWEEP = "dec 20 200 10k"
+
+
+class NetlistError(ValueError):
+    pass
+
+
+# PIXEL DEVICES
+@dataclass
+class Device:
+    name: str
+    kind: str  # kit device without its library prefix: nfet_01v8_lvt, cap_mim_m3_1
+    nets: list  # d g s b for a transistor, both plates for a capacitor
+
+
+@dataclass
+class Pixel:
+    devices: dict = field(default_factory=dict)  # name: Device
+    wiring: list = field(default_factory=list)  # (net, net, farad)
+
+
+LIBRARY = "sky130_fd_pr__"
+TRANSISTORS = {"nfet_01v8", "pfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"}
+CAPACITORS = {"cap_mim_m3_1"}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
+    if not match:
+        raise NetlistError(f"not a number: {text!r}")
+    scale = {None: 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+             "g": 1e9, "t": 1e12}[match.group(2)]
+    return float(match.group(1)) * scale
+
+
+def read_pixel(text, cell="pixel"):
+    """Devices and wiring capacitors of a flat extracted pixel, in lower case."""
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split("$ ")[0].split(";")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+
+    pixel, inside, found = Pixel(), False, False
+    for line in lines:
+        words = line.split()
+        if words[0] == ".subckt":
+            inside = words[1] == cell
+            found = found or inside
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        name = words[0]
+        if name.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word]
+            kind = nodes.pop().removeprefix(LIBRARY)
+            if kind in TRANSISTORS and len(nodes) == 4 or kind in CAPACITORS and len(nodes) == 2:
+                pixel.devices[name] = Device(name, kind, nodes)
+            else:
+                raise NetlistError(f"{cell}: {name} is neither a kit transistor nor a MIM capacitor: {line!r}")
+        elif name.startswith("c") and len(words) == 4:
+            pixel.wiring.append((words[1], words[2], spice_number(words[3])))
+        else:
+            raise NetlistError(f"{cell}: unexpected line {line!r}; the model reads a flat extracted pixel")
+    if not found:
+        raise NetlistError(f"the netlist defines no subckt {cell}")
+    return pixel
+
+
+def _matches(device, kind, gate=None, ends=(), body=None):
+    if device.kind != kind:
+        return False
+    if kind in CAPACITORS:
+        return sorted(device.nets) == sorted(ends)
+    drain, gate_net, source, body_net = device.nets
+    if gate is not None and gate_net != gate or body is not None and body_net != body:
+        return False
+    pair = [drain, source]
+    for end in ends:
+        if end not in pair:
+            return False
+        pair.remove(end)
+    return True
+
+
+def find(pixel, role, count=1, **signature):
+    found = [device for device in pixel.devices.values() if _matches(device, **signature)]
+    if len(found) != count:
+        names = ", ".join(device.name for device in found) or "none"
+        raise NetlistError(f"pixel: {role} needs {count} device(s) {signature}, found {names}")
+    return found
+
+
+def other_end(device, net):
+    drain, _, source, _ = device.nets
+    return source if drain == net else drain
+
+
+@dataclass
+class Roles:
+    inv1: list
+    inv2: list
+    pr1: list
+    pr2: list
+    aa_follower: Device
+    aa_cascodes: list
+    aa_sources: list
+    row_follower: Device
+    row_switch: Device
+    row_source: str  # net between the row follower and its switch
+    capacitors: dict
+
+
+def pixel_roles(pixel):
+    """Each device of the signal path, found by its connections."""
+    mim = "cap_mim_m3_1"
+    roles = dict(
+        inv1=find(pixel, "INV1 NMOS", kind="nfet_01v8_lvt", gate="xamp_x", ends=("xamp_y", "vss"))
+        + find(pixel, "INV1 PMOS", kind="pfet_01v8_lvt", gate="xamp_x", ends=("xamp_y", "vddp")),
+        inv2=find(pixel, "INV2 NMOS", kind="nfet_01v8_lvt", gate="xamp_z", ends=("out", "vss"))
+        + find(pixel, "INV2 PMOS", kind="pfet_01v8_lvt", gate="xamp_z", ends=("out", "vddp")),
+        aa_follower=find(pixel, "anti-alias follower", kind="pfet_01v8", gate="out", ends=("aa", "vss"),
+                         body="aa")[0],
+        aa_cascodes=find(pixel, "anti-alias load cascodes", count=2, kind="pfet_01v8", gate="pba", ends=("aa",)),
+        row_follower=find(pixel, "row follower", kind="nfet_01v8", gate="aa", ends=("vdd",), body="vss")[0],
+    )
+    roles["aa_sources"] = [
+        find(pixel, "anti-alias load source", kind="pfet_01v8", gate="pba", ends=("vdd", other_end(cascode, "aa")))[0]
+        for cascode in roles["aa_cascodes"]
+    ]
+    roles["row_source"] = other_end(roles["row_follower"], "vdd")
+    roles["row_switch"] = find(pixel, "row select switch", kind="nfet_01v8", gate="sel",
+                               ends=(roles["row_source"], "col"))[0]
+
+    # the pseudo-resistors are two PMOS in series with their wells on Y or OUT
+    pr1_x = find(pixel, "pseudo-resistor at X", kind="pfet_01v8_lvt", gate="vpr", ends=("xamp_x",), body="xamp_y")[0]
+    pr1_y = find(pixel, "pseudo-resistor at Y", kind="pfet_01v8_lvt", gate="vpr",
+                 ends=("xamp_y", other_end(pr1_x, "xamp_x")), body="xamp_y")[0]
+    pr2_z = find(pixel, "pseudo-resistor at Z", kind="pfet_01v8_lvt", gate="vpr", ends=("xamp_z",), body="out")[0]
+    pr2_out = find(pixel, "pseudo-resistor at OUT", kind="pfet_01v8_lvt", gate="vpr",
+                   ends=("out", other_end(pr2_z, "xamp_z")), body="out")[0]
+    roles["pr1"], roles["pr2"] = [pr1_x, pr1_y], [pr2_z, pr2_out]
+    roles["capacitors"] = {
+        "cin": find(pixel, "Cin", kind=mim, ends=("xamp_x", "e"))[0],
+        "c2": find(pixel, "C2", kind=mim, ends=("xamp_z", "xamp_y"))[0],
+        "cf": find(pixel, "CF", kind=mim, ends=("xamp_z", "out"))[0],
+        "clp": find(pixel, "Clp", kind=mim, ends=("aa", "vss"))[0],
+    }
+    return Roles(**roles)
+
+
+# CAPACITANCE MATRIX
+# BSIM4 reports its intrinsic capacitances dQ_i/dV_j in the frame of the
+# conducting direction, so a device that the extraction drew with drain and
+# source the other way round has them swapped against the netlist. The
+# overlap and junction parts are in the netlist's frame.
+TERMINALS = "dgsb"
+INTRINSIC = ["c" + a + b for a in TERMINALS for b in TERMINALS]
+EXTRA = ["cgso", "cgdo", "cgbo", "capbd", "capbs"]
+OPERATING = ["gm", "gds", "gmbs", "vds"]
+SWAP = {"d": "s", "s": "d", "g": "g", "b": "b"}
+
+
+def key_nets(roles):
+    return {"xamp_x", "xamp_y", "xamp_z", "out", "aa", roles.row_source}
+
+
+def transistor_matrix(figures, reverse):
+    """dQ/dV between the netlist terminals d, g, s, b of one transistor."""
+    matrix = {}
+    for a in TERMINALS:
+        for b in TERMINALS:
+            source_a, source_b = (SWAP[a], SWAP[b]) if reverse else (a, b)
+            matrix[a, b] = figures["c" + source_a + source_b]
+    overlaps = {("g", "s"): figures["cgso"], ("g", "d"): figures["cgdo"], ("g", "b"): figures["cgbo"],
+                ("d", "b"): figures["capbd"], ("s", "b"): figures["capbs"]}
+    for (a, b), value in overlaps.items():
+        matrix[a, a] += value
+        matrix[b, b] += value
+        matrix[a, b] -= value
+        matrix[b, a] -= value
+    return matrix
+
+
+def is_reverse(vds):
+    """BSIM4 reports vds with the PMOS sign folded in, so either type conducts backwards when it is negative."""
+    return vds < 0
+
+
+def capacitance(pixel, figures, capacitors):
+    """Net matrix dQ/dV of the pixel: transistors, MIM capacitors and wiring.
+
+    figures maps a transistor name to its reported figures and capacitors maps
+    a MIM capacitor's name to its value.
+    """
+    matrix = {}
+
+    def add(a, b, value):
+        matrix[a, b] = matrix.get((a, b), 0.0) + value
+
+    for name, device in pixel.devices.items():
+        if device.kind in CAPACITORS:
+            a, b = device.nets
+            value = capacitors[name]
+            add(a, a, value), add(b, b, value), add(a, b, -value), add(b, a, -value)
+        elif name in figures:
+            nets = dict(zip(TERMINALS, device.nets))
+            for (a, b), value in transistor_matrix(figures[name], is_reverse(figures[name]["vds"])).items():
+                add(nets[a], nets[b], value)
+    for a, b, value in pixel.wiring:
+        add(a, a, value), add(b, b, value), add(a, b, -value), add(b, a, -value)
+    return matrix
+
+
+def measured_transistors(pixel, roles):
+    """Transistors with a terminal on a node of the signal path; their charges set the couplings."""
+    nets = key_nets(roles)
+    return [d for d in pixel.devices.values() if d.kind in TRANSISTORS and nets & set(d.nets)]
+
+
+# DECKS
+def instance(device):
+    return f"m{LIBRARY}{device.kind}" if device.kind in TRANSISTORS else "c1"
+
+
+def probe(top, device, figure):
+    return f"@{'m' if device.kind in TRANSISTORS else 'c'}.{top}.{device.name}.{instance(device)}[{figure}]"
+
+
+def supply_voltage(where, condition):
+    return PRODUCTION_VDD if condition == "production" else where.vdd
+
+
+def deck_start(where, condition, title, solver="klu"):
+    lines = [f"* {title}", f".include {where.header}", f".option gmin=1e-15 {solver}".rstrip()]
+    if condition == "production":
+        lines += [f".temp {PRODUCTION_TEMP:g}", f".param vsup={PRODUCTION_VDD:g}"]
+    else:
+        lines += [f".param vsup={where.vdd}"]
+    return lines + [f".include {where.netlist}"]
+
+
+def supply_deck(where, condition, codes, noise_code=None):
+    """Regulator, bias and pseudo-resistor bias at every code; noise at their outputs."""
+    lines = deck_start(where, condition, "supply blocks", solver="" if noise_code is not None else "klu")
+    lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in ("bias", "preg", "prbias")]
+    lines += [
+        "vsup vdd 0 {vsup}",
+        "ibias 0 ibias 1u",
+        "rbias ibias 0 100meg",
+        "vref vref_s 0 dc 0.6 ac 1",
+        "rref vref_s vref 1k",
+        "vfast fast 0 0",
+        "vfastb fastb 0 {vsup}",
+        "xbias ibias nb pb pba vdd 0 bias",
+        "xpreg vref t0 t0b t1 t1b t2 t2b t3 t3b vddp nb pb vdd 0 preg",
+        "xprb fast fastb vpr vddp nb pb vdd 0 prbias",
+    ]
+    for bit in (3, 2, 1, 0):
+        lines += [f"vt{bit} t{bit} 0 0", f"vt{bit}b t{bit}b 0 {{vsup}}"]
+    vsup = supply_voltage(where, condition)
+    control = [".control", "set filetype=ascii"]
+    for code in codes:
+        control += set_code(code, vsup) + [
+            "op", f"echo CODE {code} >> {FIGURES}", f"print v(vddp) v(vpr) v(pba) v(nb) >> {FIGURES}"]
+    if noise_code is not None:
+        control += set_code(noise_code, vsup) + ["op"]
+        for net in ("vddp", "vpr", "pba", "nb"):
+            control += [f"noise v({net}) vref {NOISE_SWEEP}", "setplot previous", f"write noise_{net}.raw"]
+    control.append(".endc")
+    return "\n".join(lines + control + [".end", ""])
+
+
+def set_code(code, vsup):
+    lines = []
+    for bit, value in zip((3, 2, 1, 0), code_bits(code)):
+        lines += [f"alter vt{bit} dc={vsup * value:g}", f"alter vt{bit}b dc={vsup * (1 - value):g}"]
+    return lines
+
+
+def pixel_lines(where, condition, supplies, rows, signal, solver="klu"):
+    """The row pixels and the reference pixel on the column line, the sink and the buffer.
+
+    A copy of the column buffer, fed from COL through a source that carries
+    the AC drive unless signal is set, gives the buffer's own small-signal
+    slope at the level that the selected row sets. With signal the drive is
+    on row 0's electrode instead.
+    """
+    lines = deck_start(where, condition, "pixel blocks", solver)
+    lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in ("colline", "colbuf")]
+    lines += [
+        "vsup vdd 0 {vsup}",
+        "vhigh high 0 {vsup}",
+        f"vvddp vddp 0 {supplies['vddp']:.10g}",
+        f"vvpr vpr 0 {supplies['vpr']:.10g}",
+        f"vpba pba 0 {supplies['pba']:.10g}",
+        f"vnb nb 0 {supplies['nb']:.10g}",
+        "vpch pch 0 0",
+    ]
+    for row in rows:
+        lines += [
+            f"ve{row} e{row} 0 dc 0 ac {1 if row == 0 and signal else 0}",
+            f"vsel{row} sel{row} 0 {{vsup*{1 if row == 0 else 0}}}",
+            f"xpix{row} e{row} 0 0 high 0 high high sel{row} vpr pba col vddp vdd 0 pixel",
+        ]
+    lines += [
+        "* reference pixel: input at VSS, reset held, always selected",
+        "xpref 0 0 0 high high 0 high high vpr pba refl vddp vdd 0 pixel",
+        "xline col refl pch nb vdd 0 colline",
+        "xbuf col colb nb vdd 0 colbuf",
+        "ecopy colcopy 0 col 0 1",
+        f"vslope colin colcopy dc 0 ac {0 if signal else 1}",
+        "xbufcopy colin colbcopy nb vdd 0 colbuf",
+    ]
+    return lines
+
+
+SINK = "@m.xline.xsink.xm1.msky130_fd_pr__nfet_01v8[gds]"
+
+# ngspice writes its notes to stderr unbuffered, which can split a printed line
+# in the log, so the figures go to a file of their own.
+FIGURES = "figures.txt"
+LEVELS = ["out", "aa"]
+
+
+def row_prints(pixel, roles, row):
+    top = f"xpix{row}"
+    vectors = []
+    for device in measured_transistors(pixel, roles):
+        vectors += [probe(top, device, name) for name in INTRINSIC + EXTRA + OPERATING]
+    for device in roles.aa_sources:
+        vectors += [probe(top, device, name) for name in ("gm", "gds", "gmbs")]
+    for device in pixel.devices.values():
+        if device.kind in CAPACITORS:
+            vectors.append(probe(top, device, "capacitance"))
+    vectors += [f"v({top}.{net})" for net in LEVELS]
+    vectors += ["v(col)", "v(colb)", "v(refl)", "v(xpref.out)", "v(xpref.aa)", "v(vddp)", SINK]
+    lines = [f"print {' '.join(vectors[start:start + 16])} >> {FIGURES}" for start in range(0, len(vectors), 16)]
+    lines += ["ac lin 1 1 1", "let slope = abs(v(colbcopy))", f"print slope >> {FIGURES}"]
+    return lines
+
+
+def pixel_deck(where, condition, pixel, roles, supplies, points):
+    """Operating point and figures of every (code, row) in points; supplies maps a code to its levels."""
+    vsup = supply_voltage(where, condition)
+    first_code = points[0][0]
+    rows = sorted({row for _, row in points})
+    control = [".control"]
+    for code, row in points:
+        control += [
+            f"alter vvddp dc={supplies[code]['vddp']:.10g}",
+            f"alter vvpr dc={supplies[code]['vpr']:.10g}",
+            f"alter vpba dc={supplies[code]['pba']:.10g}",
+            f"alter vnb dc={supplies[code]['nb']:.10g}",
+        ]
+        control += [f"alter vsel{other} dc={vsup if other == row else 0:g}" for other in rows]
+        control += ["op", f"echo POINT {code} {row} >> {FIGURES}"] + row_prints(pixel, roles, row)
+    control.append(".endc")
+    lines = pixel_lines(where, condition, supplies[first_code], rows, signal=False) + control
+    return "\n".join(lines + [".end", ""])
+
+
+def noise_deck(where, supplies):
+    """Noise of the pixel blocks at COLB with row 0 selected, and the transfers of the supply lines."""
+    lines = pixel_lines(where, "corner", supplies, [0], signal=True, solver="")  # KLU breaks .noise
+    control = [".control", "set filetype=ascii", "op"]
+    control += [f"noise v(colb) ve0 {NOISE_SWEEP} 1", "setplot noise1", "write noise_pixel.raw"]
+    control += [f"ac {NOISE_SWEEP}", "write transfer_e.raw", "alter @ve0[acmag]=0"]
+    for source, net in (("vvddp", "vddp"), ("vvpr", "vpr"), ("vpba", "pba"), ("vnb", "nb")):
+        control += [f"alter @{source}[acmag]=1", f"ac {NOISE_SWEEP}", f"write transfer_{net}.raw",
+                    f"alter @{source}[acmag]=0"]
+    control.append(".endc")
+    return "\n".join(lines + control + [".end", ""])
+
+
+# OUTPUTS OF THE DECKS
+PRINTED = re.compile(r"^(\S+) = (\S+)$")
+
+
+def printed_points(output, marker, fields_after):
+    """{key: {name: value}} from 'MARKER k...' echo lines followed by 'name = value' prints."""
+    points, current = {}, None
+    for line in output.splitlines():
+        words = line.split()
+        if words and words[0] == marker and len(words) == 1 + fields_after:
+            current = tuple(int(word) for word in words[1:])
+            if current in points:
+                raise ngspice.SimulationError(f"{marker} {current} printed twice")
+            points[current] = {}
+            continue
+        match = PRINTED.match(line.strip())
+        if match and current is not None:
+            try:
+                points[current][match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise ngspice.SimulationError(f"{line!r} is not a number") from None
+    return points
+
+
+def read_raw(path):
+    """Vectors of an ASCII raw file that ngspice wrote, magnitudes of complex ones."""
+    lines = Path(path).read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1].lower() for index in range(count)]
+        body = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError):
+        raise ngspice.SimulationError(f"{path} is not an ASCII raw file") from None
+    values = []
+    for word in body:
+        if re.fullmatch(r"\d+", word) and len(values) % count == 0:
+            continue  # point index
+        if "," in word:
+            real, imag = (float(part) for part in word.split(","))
+            values.append(math.hypot(real, imag))
+        else:
+            values.append(float(word))
+    if len(values) != count * points:
+        raise ngspice.SimulationError(f"{path}: {len(values)} values for {count} vectors of {points} points")
+    table = np.array(values).reshape(points, count)
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def supply_levels(output, codes):
+    found = printed_points(output, "CODE", 1)
+    levels = {}
+    for code in codes:
+        values = found.get((code,))
+        try:
+            levels[code] = {net: values[f"v({net})"] for net in ("vddp", "vpr", "pba", "nb")}
+        except (KeyError, TypeError):
+            raise ngspice.SimulationError(f"the supply deck printed no levels for code {code}") from None
+    return levels
+
+
+# BLOCK FIGURES
+def block_figures(pixel, roles, values, row):
+    """PixelBlocks of one row from the figures that its operating point printed."""
+    top = f"xpix{row}"
+
+    def figure(device, name):
+        key = probe(top, device, name).lower()
+        if key not in values:
+            raise ngspice.SimulationError(f"the pixel deck printed no {key}")
+        return values[key]
+
+    transistors = {
+        device.name: {name: figure(device, name) for name in INTRINSIC + EXTRA + OPERATING}
+        for device in measured_transistors(pixel, roles)
+    }
+    capacitors = {name: figure(device, "capacitance") for name, device in pixel.devices.items()
+                  if device.kind in CAPACITORS}
+    matrix = capacitance(pixel, transistors, capacitors)
+
+    def c(a, b):
+        return matrix.get((a, b), 0.0) if a == b else -matrix.get((a, b), 0.0)
+
+    def level(name):
+        if name not in values:
+            raise ngspice.SimulationError(f"the pixel deck printed no {name}")
+        return values[name]
+
+    def series(first, second):
+        return 1.0 / (1.0 / first + 1.0 / second)
+
+    x, y, z, out, aa, s = "xamp_x", "xamp_y", "xamp_z", "out", "aa", roles.row_source
+    operating = {name: transistors[name] for name in transistors}
+    pr1 = [operating[d.name]["gds"] for d in roles.pr1]
+    pr2 = [operating[d.name]["gds"] for d in roles.pr2]
+    load = 0.0
+    for cascode, source in zip(roles.aa_cascodes, roles.aa_sources):
+        upper = operating[cascode.name]
+        load += float(model.cascode_conductance(figure(source, "gds"), upper["gm"], upper["gmbs"], upper["gds"]))
+    follower = operating[roles.row_follower.name]
+    switch = operating[roles.row_switch.name]
+    switch_source = roles.row_switch.nets[0 if is_reverse(switch["vds"]) else 2]
+    if switch_source != "col":
+        raise ngspice.SimulationError(f"row {row}: the select switch conducts from COL into the row follower")
+    return dict(
+        vddp=level("v(vddp)"),
+        c_in=c(x, "e"), c_x=c(x, x), c_xy=c(x, y), c_xz=c(x, z), c_xout=c(x, out), c_xaa=c(x, aa),
+        g_pr1=series(*pr1),
+        gm1=sum(operating[d.name]["gm"] for d in roles.inv1),
+        gds1=sum(operating[d.name]["gds"] for d in roles.inv1),
+        c_y=c(y, y), c_yx=c(y, x), c_yz=c(y, z), c_yout=c(y, out), c_yaa=c(y, aa),
+        gm2=sum(operating[d.name]["gm"] for d in roles.inv2),
+        gds2=sum(operating[d.name]["gds"] for d in roles.inv2),
+        g_pr2=series(*pr2),
+        c_z=c(z, z), c_zy=c(z, y), c_zout=c(z, out), c_zaa=c(z, aa),
+        c_out=c(out, out), c_outz=c(out, z), c_outy=c(out, y), c_outaa=c(out, aa),
+        gm_aa=operating[roles.aa_follower.name]["gm"],
+        gds_aa=operating[roles.aa_follower.name]["gds"],
+        g_aa_load=load,
+        c_aa=c(aa, aa), c_aaout=c(aa, out), c_aas=c(aa, s),
+        gm_row=follower["gm"], gmb_row=follower["gmbs"], gds_row=follower["gds"],
+        g_switch=switch["gds"],
+        gm_switch=switch["gm"] + switch["gmbs"],
+        g_col=level(SINK.lower()),
+        buffer_slope=level("slope"),
+        out_v=level(f"v({top}.out)"), aa_v=level(f"v({top}.aa)"), col_v=level("v(col)"),
+        colb_v=level("v(colb)"), ref_out_v=level("v(xpref.out)"), ref_aa_v=level("v(xpref.aa)"),
+        refl_v=level("v(refl)"),
+    )
+
+
+def simulate_blocks(where, pixel, roles, conditions, codes, rows):
+    """{(condition, row, code): PixelBlocks} from the supply and pixel decks."""
+    table = {}
+    for condition in conditions:
+        folder = where.folder / "model" / condition
+        (folder / FIGURES).unlink(missing_ok=True)
+        ngspice.run(supply_deck(where, condition, codes), folder, "supplies")
+        supplies = supply_levels((folder / FIGURES).read_text(), codes)
+        (folder / FIGURES).unlink()
+        points = [(code, row) for code in codes for row in rows]
+        ngspice.run(pixel_deck(where, condition, pixel, roles, supplies, points), folder, "pixels")
+        found = printed_points((folder / FIGURES).read_text(), "POINT", 2)
+        for code, row in points:
+            if (code, row) not in found:
+                raise ngspice.SimulationError(f"{condition}: the pixel deck printed no point code {code} row {row}")
+            table[condition, row, code] = model.checked(block_figures(pixel, roles, found[code, row], row))
+    return table, supplies
+
+
+# NOISE
+def noise_figures(where, roles, code, levels, blocks):
+    """Input-referred noise over the band, by source, from the blocks' noise densities (uVrms)."""
+    folder = where.folder / "model" / "noise"
+    ngspice.run(supply_deck(where, "corner", [], noise_code=code), folder, "supply_noise")
+    ngspice.run(noise_deck(where, levels), folder, "pixel_noise")
+
+    spectra = read_raw(folder / "noise_pixel.raw")
+    freq = spectra["frequency"]
+    total = spectra["onoise_spectrum"] ** 2
+
+    def devices(group):
+        power = np.zeros_like(freq)
+        for device in group:
+            name = f"onoise.m.xpix0.{device.name}.{instance(device)}"
+            if name not in spectra:
+                raise ngspice.SimulationError(f"the noise run has no {name}")
+            power += spectra[name] ** 2
+        return power
+
+    sources = {"inv1": devices(roles.inv1), "pseudo_resistor": devices(roles.pr1 + roles.pr2)}
+    sources["inv2_to_buffer"] = np.clip(total - sources["inv1"] - sources["pseudo_resistor"], 0.0, None)
+    # .ac and .noise place their points a little differently on one sweep
+    def on_grid(vectors, name):
+        return np.interp(np.log10(freq), np.log10(vectors["frequency"]), vectors[name])
+
+    lines = {}
+    for net in ("vddp", "vpr", "pba", "nb"):
+        density = read_raw(folder / f"noise_{net}.raw")
+        transfer = read_raw(folder / f"transfer_{net}.raw")
+        lines[net] = (on_grid(density, "onoise_spectrum") * on_grid(transfer, "v(colb)")) ** 2
+    sources["vddp"] = lines["vddp"]
+    sources["bias_lines"] = lines["vpr"] + lines["pba"] + lines["nb"]
+
+    table = model.as_array([blocks])[0]
+    gain = np.array([abs(model.gain(table, f)) for f in freq])
+    result = {name: 1e6 * model.input_noise_rms(freq, gain, np.sqrt(power)) for name, power in sources.items()}
+    result["total"] = math.sqrt(sum(value**2 for value in result.values()))
+    signal = read_raw(folder / "transfer_e.raw")
+    block_gain = np.interp(math.log10(FREQ), np.log10(signal["frequency"]), signal["v(colb)"])
+    result["block_gain_1k_db"] = 20 * math.log10(float(block_gain))
+    return result
+
+
+# BENCH
+def main():
+    where = corner()
+    pixel = read_pixel(Path(where.netlist).read_text())
+    roles = pixel_roles(pixel)
+
+    if where.sample is not None:
+        # Mismatch: every row and code at both conditions, for a yield of the array.
+        codes = list(range(model.CODES))
+        table, _ = simulate_blocks(where, pixel, roles, model.CONDITIONS, codes, list(ROWS))
+        model.dump(where.folder / "blocks.json", where.name, where.sample, table)
+        for code in codes:
+            for row in ROWS:
+                report("model_gain_production_db", model.gain_db(table["production", row, code]))
+        medians = {code: float(np.median([model.gain_db(table["production", row, code]) for row in ROWS]))
+                   for code in codes}
+        code = min(codes, key=lambda item: (abs(medians[item] - 42.0), item))
+        report("model_trim_code", code)
+        for row in ROWS:
+            report("model_gain_1k_db", model.gain_db(table["corner", row, code]))
+        for row in ROWS:
+            report("model_offset_mv", 1000 * model.offset_v(table["corner", row, code]))
+        return
+
+    # Without mismatch every row is one circuit, so row 0 stands for all.
+    search = trim(where)
+    code = search.code
+    report("trim_code", code)
+    table, supplies = simulate_blocks(where, pixel, roles, ["corner"], [code], [0])
+    model.dump(where.folder / "blocks.json", where.name, None, table)
+    blocks = table["corner", 0, code]
+    modelled = model.gain_db(blocks)
+
+    rows, col_v, chain_offset_mv = chain.light_rows(where, code)
+    errors = sorted(((abs(modelled - rows[row]["gain_1k_db"]), row) for row in ROWS), reverse=True)
+    for error, row in errors:
+        report("gain_err_db", error)
+    report("gain_err_worst_row", errors[0][1])
+    for row in ROWS:
+        report("model_gain_1k_db", modelled)
+    for row in ROWS:
+        report("chain_gain_1k_db", rows[row]["gain_1k_db"])
+
+    # stage by stage, against the node voltages of the chain's row 0
+    for name, value in model.stage_gains_db(blocks).items():
+        report(f"model_stage_{name}_db", value)
+        report(f"chain_stage_{name}_db", rows[0]["stages"][name])
+
+    report("model_vddp_v", blocks.vddp)
+    report("model_col_v", blocks.col_v)
+    report("chain_col_v", col_v)
+    report("model_offset_mv", 1000 * model.offset_v(blocks))
+    report("chain_row_offset_mv", chain_offset_mv)
+
+    noise = noise_figures(where, roles, code, supplies[code], blocks)
+    report("block_gain_1k_db", noise.pop("block_gain_1k_db"))
+    report("model_noise_uvrms", noise.pop("total"))
+    for name, value in noise.items():
+        report(f"model_noise_{name}_uvrms", value)
+
+
+if __name__ == "__main__":
+    main()

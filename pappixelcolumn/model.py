@@ -1,0 +1,322 @@
+import json
+import math
+from dataclasses import asdict, dataclass, fields
+
+import numba
+import numpy as np
+
+TWO_PI = 2.0 * math.pi
+ROWS = 8
+CODES = 16
+CONDITIONS = ("production", "corner")  # 27 C and 1.8 V with the corner's process; the corner itself
+FORMAT = "pappixelcolumn block figures 1"
+
+
+class BlockError(ValueError):
+    pass
+
+
+# STAGES
+# Every gain is a small-signal ratio of node voltages at freq (Hz). A coupling
+# c_ab is the capacitance that moves charge on node a when node b moves
+# (minus the off-diagonal entry of the capacitance matrix), and c_a is the
+# whole capacitance on node a, its couplings included.
+@numba.njit(cache=True)
+def input_divider(c_in, c_x, c_xy, g_pr, feedback, a1, freq):
+    """X against E: Cin into INV1's input, Cgd and the pseudo-resistor seen through INV1's gain a1.
+
+    feedback is the charge per volt on X that the later nodes put there,
+    relative to X (wiring from Z, OUT and AA times their gains from X).
+    """
+    s = 1j * TWO_PI * freq
+    return s * c_in / (s * c_x + g_pr - (s * c_xy + g_pr) * a1 - s * feedback)
+
+
+@numba.njit(cache=True)
+def inverter_gain(gm, gds, g_pr, c_y, c_yx, load, freq):
+    """Y against X: INV1's NMOS and PMOS together against their own gds and the pseudo-resistor.
+
+    c_yx carries the gate-to-drain feed-forward; load is the current per volt
+    of Y that C2 and the wiring return from Z and OUT, relative to Y.
+    """
+    s = 1j * TWO_PI * freq
+    return (s * c_yx + g_pr - gm) / (gds + g_pr + s * c_y - load)
+
+
+@numba.njit(cache=True)
+def charge_amplifier(gm, gds, g_pr, c_z, c_zy, c_zout, c_zaa, c_out, c_outz, c_outy, c_outaa, a_aa, freq):
+    """OUT against Y, and Z against Y: -C2/CF reduced by INV2's finite loop gain.
+
+    The wiring from AA into Z acts as feedback through the anti-alias
+    follower's gain a_aa, so it adds to CF there.
+    """
+    s = 1j * TWO_PI * freq
+    y_zz = s * c_z + g_pr
+    y_zy = s * c_zy
+    y_zout = s * (c_zout + c_zaa * a_aa) + g_pr
+    y_outout = gds + g_pr + s * (c_out - c_outaa * a_aa)
+    y_outz = s * c_outz + g_pr
+    y_outy = s * c_outy
+
+    ideal = -y_zy / y_zout
+    loop = (gm - y_outz) * y_zout / (y_zz * y_outout)
+    feedthrough = y_outy * y_zz / ((gm - y_outz) * y_zy)
+    gain = ideal * (1.0 - feedthrough) / (1.0 + 1.0 / loop)
+    z_ratio = (y_zy + y_zout * gain) / y_zz
+    return gain, z_ratio
+
+
+@numba.njit(cache=True)
+def anti_alias_follower(gm, gds, g_load, c_aa, c_aaout, c_aas, a_row, freq):
+    """AA against OUT: PMOS follower with its body on its own source, into Clp.
+
+    The body term drops out because the body moves with the source. c_aas is
+    the row follower's gate-to-source part, bootstrapped by a_row.
+    """
+    s = 1j * TWO_PI * freq
+    return (gm + s * c_aaout) / (gm + gds + g_load + s * (c_aa - c_aas * a_row))
+
+
+@numba.njit(cache=True)
+def row_follower(gm, gmb, gds, g_switch, gm_switch, g_col):
+    """COL against AA: NMOS follower with its body at VSS, through the select switch into the sink.
+
+    The switch conducts the follower's current with its source on COL, so
+    besides its channel conductance g_switch its own gm and gmb (gm_switch,
+    summed) act when COL moves under its fixed gate and body.
+    """
+    line = g_switch / (g_switch + gm_switch + g_col)
+    return gm / (gm + gmb + gds + g_col * line) * line
+
+
+@numba.njit(cache=True)
+def cascode_conductance(gds_source, gm_cascode, gmb_cascode, gds_cascode):
+    return gds_source * gds_cascode / (gm_cascode + gmb_cascode + gds_cascode + gds_source)
+
+
+# PARAMETERS
+@dataclass
+class PixelBlocks:
+    """Block figures of one row at one trim code, in SI units (S, F, V)."""
+
+    vddp: float  # regulator output at the code
+    c_in: float  # E to X: Cin and its wiring
+    c_x: float
+    c_xy: float  # INV1's gate-to-drain, wiring, reset switch
+    c_xz: float
+    c_xout: float
+    c_xaa: float
+    g_pr1: float  # pseudo-resistor from X to Y
+    gm1: float  # INV1, NMOS plus PMOS
+    gds1: float
+    c_y: float
+    c_yx: float
+    c_yz: float  # C2 and its wiring
+    c_yout: float
+    c_yaa: float
+    gm2: float  # INV2, NMOS plus PMOS
+    gds2: float
+    g_pr2: float  # pseudo-resistor from Z to OUT
+    c_z: float
+    c_zy: float
+    c_zout: float  # CF and its wiring
+    c_zaa: float
+    c_out: float
+    c_outz: float
+    c_outy: float
+    c_outaa: float
+    gm_aa: float  # anti-alias follower
+    gds_aa: float
+    g_aa_load: float  # its cascoded current sources
+    c_aa: float  # Clp, wiring, the row follower's gate
+    c_aaout: float
+    c_aas: float
+    gm_row: float  # row follower
+    gmb_row: float
+    gds_row: float
+    g_switch: float  # select switch, channel
+    gm_switch: float  # select switch, gm plus gmb from its source on COL
+    g_col: float  # column-line sink
+    buffer_slope: float  # column buffer, dCOLB/dCOL at the COL level
+    out_v: float  # levels of the row and of the reference pixel, for the offset
+    aa_v: float
+    col_v: float
+    colb_v: float
+    ref_out_v: float
+    ref_aa_v: float
+    refl_v: float
+
+
+NAMES = [item.name for item in fields(PixelBlocks)]
+INDEX = {name: index for index, name in enumerate(NAMES)}
+POSITIVE = {
+    "vddp", "c_in", "c_x", "gm1", "gds1", "c_y", "c_yz", "gm2", "gds2", "c_z", "c_zy", "c_zout", "c_out",
+    "gm_aa", "c_aa", "gm_row", "gmb_row", "gds_row", "g_switch", "g_col", "buffer_slope",
+}
+NOT_NEGATIVE = {"g_pr1", "g_pr2", "gds_aa", "g_aa_load", "gm_switch"}
+
+
+def checked(values):
+    """PixelBlocks from a mapping, refusing a missing, extra, non-numeric or implausible figure."""
+    missing = [name for name in NAMES if name not in values]
+    extra = [name for name in values if name not in INDEX]
+    if missing or extra:
+        raise BlockError(f"block figures: missing {missing}, unknown {extra}")
+    clean = {}
+    for name in NAMES:
+        value = values[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise BlockError(f"block figure {name} is not a number: {value!r}")
+        value = float(value)
+        if not math.isfinite(value):
+            raise BlockError(f"block figure {name} is not finite: {value!r}")
+        if name in POSITIVE and value <= 0 or name in NOT_NEGATIVE and value < 0:
+            raise BlockError(f"block figure {name} has the wrong sign: {value!r}")
+        clean[name] = value
+    return PixelBlocks(**clean)
+
+
+def as_array(blocks):
+    """Rows of parameters, one a PixelBlocks, in the order of NAMES."""
+    return np.array([[getattr(item, name) for name in NAMES] for item in blocks], dtype=np.float64)
+
+
+# GAIN
+(VDDP, C_IN, C_X, C_XY, C_XZ, C_XOUT, C_XAA, G_PR1, GM1, GDS1, C_Y, C_YX, C_YZ, C_YOUT, C_YAA, GM2, GDS2,
+ G_PR2, C_Z, C_ZY, C_ZOUT, C_ZAA, C_OUT, C_OUTZ, C_OUTY, C_OUTAA, GM_AA, GDS_AA, G_AA_LOAD, C_AA, C_AAOUT,
+ C_AAS, GM_ROW, GMB_ROW, GDS_ROW, G_SWITCH, GM_SWITCH, G_COL, BUFFER_SLOPE) = range(39)
+assert NAMES[BUFFER_SLOPE] == "buffer_slope" and NAMES[C_AAS] == "c_aas" and NAMES[G_PR2] == "g_pr2"
+
+
+@numba.njit(cache=True)
+def stage_gains(p, freq):
+    """Complex gains of the stages from E to COLB, in signal order."""
+    s = 1j * TWO_PI * freq
+    a_row = row_follower(p[GM_ROW], p[GMB_ROW], p[GDS_ROW], p[G_SWITCH], p[GM_SWITCH], p[G_COL])
+    a_aa = anti_alias_follower(p[GM_AA], p[GDS_AA], p[G_AA_LOAD], p[C_AA], p[C_AAOUT], p[C_AAS], a_row, freq)
+    g2, z_ratio = charge_amplifier(
+        p[GM2], p[GDS2], p[G_PR2], p[C_Z], p[C_ZY], p[C_ZOUT], p[C_ZAA],
+        p[C_OUT], p[C_OUTZ], p[C_OUTY], p[C_OUTAA], a_aa, freq,
+    )
+    load = s * (p[C_YZ] * z_ratio + p[C_YOUT] * g2 + p[C_YAA] * g2 * a_aa)
+    a1 = inverter_gain(p[GM1], p[GDS1], p[G_PR1], p[C_Y], p[C_YX], load, freq)
+    feedback = (p[C_XZ] * z_ratio + p[C_XOUT] * g2 + p[C_XAA] * g2 * a_aa) * a1
+    divider = input_divider(p[C_IN], p[C_X], p[C_XY], p[G_PR1], feedback, a1, freq)
+    result = np.empty(6, dtype=np.complex128)
+    result[0] = divider
+    result[1] = a1
+    result[2] = g2
+    result[3] = a_aa
+    result[4] = a_row
+    result[5] = p[BUFFER_SLOPE]
+    return result
+
+
+STAGES = ["input_divider", "inv1", "c2_cf", "anti_alias", "row_follower", "column_buffer"]
+
+
+@numba.njit(cache=True)
+def gain(p, freq):
+    """E to COLB, complex."""
+    total = 1.0 + 0.0j
+    for stage in stage_gains(p, freq):
+        total *= stage
+    return total
+
+
+@numba.njit(cache=True, parallel=False)
+def gains_db(table, freq):
+    """Gain in dB of every row of a parameter table (pixels, codes or samples) at freq."""
+    out = np.empty(table.shape[0])
+    for index in range(table.shape[0]):
+        out[index] = 20.0 * math.log10(abs(gain(table[index], freq)))
+    return out
+
+
+def gain_db(blocks, freq=1000.0):
+    return float(gains_db(as_array([blocks]), freq)[0])
+
+
+def stage_gains_db(blocks, freq=1000.0):
+    values = stage_gains(as_array([blocks])[0], freq)
+    return {name: 20.0 * math.log10(abs(value)) for name, value in zip(STAGES, values)}
+
+
+# OFFSET
+def offset_v(blocks):
+    """COLB - REFL as the sum of its stages, row pixel against the reference pixel.
+
+    The pixel's output level, the anti-alias follower's shift, the row
+    follower's shift and the column buffer's own offset.
+    """
+    level = blocks.out_v - blocks.ref_out_v
+    anti_alias = (blocks.aa_v - blocks.out_v) - (blocks.ref_aa_v - blocks.ref_out_v)
+    row = (blocks.aa_v - blocks.col_v) - (blocks.ref_aa_v - blocks.refl_v)
+    buffer = blocks.colb_v - blocks.col_v
+    return level + anti_alias - row + buffer
+
+
+# NOISE
+def input_noise_rms(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=5000.0):
+    """rms input noise over the band from an output noise density (V/sqrt(Hz)) and the gain."""
+    freq = np.asarray(freq, dtype=float)
+    gain_magnitude = np.asarray(gain_magnitude, dtype=float)
+    output_density = np.asarray(output_density, dtype=float)
+    if freq.ndim != 1 or freq.size < 2 or gain_magnitude.shape != freq.shape or output_density.shape != freq.shape:
+        raise BlockError("noise: frequency, gain and density must be vectors of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain_magnitude)) and np.all(np.isfinite(output_density))):
+        raise BlockError("noise: a value is not finite")
+    if np.any(np.diff(freq) <= 0) or freq[0] > low_hz or freq[-1] < high_hz:
+        raise BlockError("noise: the frequencies must rise and cover the band")
+    if np.any(gain_magnitude <= 0) or np.any(output_density < 0):
+        raise BlockError("noise: gain must be positive and density not negative")
+    grid = np.geomspace(low_hz, high_hz, 200)
+    density = np.interp(np.log10(grid), np.log10(freq), output_density / gain_magnitude)
+    return float(math.sqrt(np.trapezoid(density**2, grid)))
+
+
+# BLOCK FIGURES FILE
+# A JSON object: format (FORMAT), corner, sample (null without mismatch),
+# units (name: unit) and records, a list of flat objects with condition,
+# row, code and every name of PixelBlocks.
+UNITS = {name: ("V" if name == "vddp" or name.endswith("_v") else "F" if name.startswith("c_") else
+                "" if name == "buffer_slope" else "S") for name in NAMES}
+
+
+def dump(path, corner, sample, table):
+    """Write block figures; table maps (condition, row, code) to PixelBlocks."""
+    records = [
+        dict(condition=condition, row=row, code=code, **asdict(blocks))
+        for (condition, row, code), blocks in sorted(table.items())
+    ]
+    document = dict(format=FORMAT, corner=corner, sample=sample, units=UNITS, records=records)
+    with open(path, "w") as handle:
+        json.dump(document, handle, indent=1)
+
+
+def load(path):
+    """Block figures from a file written by dump, as {(condition, row, code): PixelBlocks}."""
+    try:
+        with open(path) as handle:
+            document = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    if not isinstance(document, dict) or document.get("format") != FORMAT:
+        raise BlockError(f"{path} is not a block figures file of format {FORMAT!r}")
+    records = document.get("records")
+    if not isinstance(records, list) or not records:
+        raise BlockError(f"{path} holds no records")
+    table = {}
+    for record in records:
+        if not isinstance(record, dict):
+            raise BlockError(f"{path}: a record is not an object")
+        figures = dict(record)
+        key = (figures.pop("condition", None), figures.pop("row", None), figures.pop("code", None))
+        condition, row, code = key
+        if condition not in CONDITIONS or row not in range(ROWS) or code not in range(CODES) \
+                or isinstance(row, bool) or isinstance(code, bool):
+            raise BlockError(f"{path}: bad record key {key!r}")
+        if key in table:
+            raise BlockError(f"{path}: record {key!r} appears twice")
+        table[key] = checked(figures)
+    return table
