@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from common import PRODUCTION_TEMP, PRODUCTION_VDD, ROOT, ROWS, code_bits, corner, ngspice, report, trim
+from pappixelcolumn.trim import TARGET_DB
 
 sys.path.insert(0, str(ROOT))
 from pappixelcolumn import model  # noqa: E402
@@ -15,6 +16,13 @@ import chain  # noqa: E402
 
 FREQ = 1000.0
 NOISE_SWEEP = "dec 20 200 10k"
+PIXELS_ON_VDDP = 9  # eight rows and the reference pixel
+SUPPLY_LINES = ("vddp", "vpr", "pba", "nb")
+SAMPLE_FIGURES = ["gm1", "gds1", "gm2", "gds2", "c_x", "c_zout", "gm_aa", "gm_row", "buffer_slope"]
+
+# ngspice writes its notes to stderr unbuffered, which can split a printed line
+# in the log, so the figures go to a file of their own.
+FIGURES = "figures.txt"
 
 
 class NetlistError(ValueError):
@@ -75,6 +83,8 @@ def read_pixel(text, cell="pixel"):
         if name.startswith("x"):
             nodes = [word for word in words[1:] if "=" not in word]
             kind = nodes.pop().removeprefix(LIBRARY)
+            if name in pixel.devices:
+                raise NetlistError(f"{cell}: {name} appears twice")
             if kind in TRANSISTORS and len(nodes) == 4 or kind in CAPACITORS and len(nodes) == 2:
                 pixel.devices[name] = Device(name, kind, nodes)
             else:
@@ -261,8 +271,12 @@ def deck_start(where, condition, title, solver="klu"):
     return lines + [f".include {where.netlist}"]
 
 
-def supply_deck(where, condition, codes, noise_code=None):
-    """Regulator, bias and pseudo-resistor bias at every code; noise at their outputs."""
+def supply_deck(where, condition, codes, loads=None, noise_code=None):
+    """Regulator, bias and pseudo-resistor bias at every code; noise at their outputs.
+
+    loads maps a code to the current (A) that the column's pixels draw from
+    VDDP there, which moves VDDP by a few mV at 70 C.
+    """
     lines = deck_start(where, condition, "supply blocks", solver="" if noise_code is not None else "klu")
     lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in ("bias", "preg", "prbias")]
     lines += [
@@ -276,17 +290,19 @@ def supply_deck(where, condition, codes, noise_code=None):
         "xbias ibias nb pb pba vdd 0 bias",
         "xpreg vref t0 t0b t1 t1b t2 t2b t3 t3b vddp nb pb vdd 0 preg",
         "xprb fast fastb vpr vddp nb pb vdd 0 prbias",
+        "iload vddp 0 dc 0",
     ]
     for bit in (3, 2, 1, 0):
         lines += [f"vt{bit} t{bit} 0 0", f"vt{bit}b t{bit}b 0 {{vsup}}"]
     vsup = supply_voltage(where, condition)
     control = [".control", "set filetype=ascii"]
+    loads = loads or {}
     for code in codes:
-        control += set_code(code, vsup) + [
+        control += set_code(code, vsup) + [f"alter iload dc={loads.get(code, 0.0):.6g}"] + [
             "op", f"echo CODE {code} >> {FIGURES}", f"print v(vddp) v(vpr) v(pba) v(nb) >> {FIGURES}"]
     if noise_code is not None:
-        control += set_code(noise_code, vsup) + ["op"]
-        for net in ("vddp", "vpr", "pba", "nb"):
+        control += set_code(noise_code, vsup) + [f"alter iload dc={loads.get(noise_code, 0.0):.6g}", "op"]
+        for net in SUPPLY_LINES:
             control += [f"noise v({net}) vref {NOISE_SWEEP}", "setplot previous", f"write noise_{net}.raw"]
     control.append(".endc")
     return "\n".join(lines + control + [".end", ""])
@@ -300,51 +316,39 @@ def set_code(code, vsup):
 
 
 def pixel_lines(where, condition, supplies, rows, signal, solver="klu"):
-    """The row pixels and the reference pixel on the column line, the sink and the buffer.
+    """Row pixels, each selected onto a column line of its own with its sink and buffer.
 
-    A copy of the column buffer, fed from COL through a source that carries
-    the AC drive unless signal is set, gives the buffer's own small-signal
-    slope at the level that the selected row sets. With signal the drive is
-    on row 0's electrode instead.
+    The reference pixel sits on the first line's REFL. A source in series
+    with each buffer's input carries the AC drive unless signal is set, so
+    that one .ac gives every buffer's small-signal slope at the level that
+    its row sets. With signal the drive is on row 0's electrode instead.
     """
     lines = deck_start(where, condition, "pixel blocks", solver)
     lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in ("colline", "colbuf")]
-    lines += [
-        "vsup vdd 0 {vsup}",
-        "vhigh high 0 {vsup}",
-        f"vvddp vddp 0 {supplies['vddp']:.10g}",
-        f"vvpr vpr 0 {supplies['vpr']:.10g}",
-        f"vpba pba 0 {supplies['pba']:.10g}",
-        f"vnb nb 0 {supplies['nb']:.10g}",
-        "vpch pch 0 0",
-    ]
+    lines += ["vsup vdd 0 {vsup}", "vhigh high 0 {vsup}", "vpch pch 0 0"]
+    lines += [f"vline_{net} {net} 0 {supplies[net]:.10g}" for net in SUPPLY_LINES]
     for row in rows:
+        reference = "refl" if row == rows[0] else f"refl_unused{row}"
         lines += [
             f"ve{row} e{row} 0 dc 0 ac {1 if row == 0 and signal else 0}",
-            f"vsel{row} sel{row} 0 {{vsup*{1 if row == 0 else 0}}}",
-            f"xpix{row} e{row} 0 0 high 0 high high sel{row} vpr pba col vddp vdd 0 pixel",
+            f"xpix{row} e{row} 0 0 high 0 high high high vpr pba col{row} vddp vdd 0 pixel",
+            f"xline{row} col{row} {reference} pch nb vdd 0 colline",
+            f"vslope{row} bufin{row} col{row} dc 0 ac {0 if signal else 1}",
+            f"xbuf{row} bufin{row} colb{row} nb vdd 0 colbuf",
         ]
     lines += [
         "* reference pixel: input at VSS, reset held, always selected",
         "xpref 0 0 0 high high 0 high high vpr pba refl vddp vdd 0 pixel",
-        "xline col refl pch nb vdd 0 colline",
-        "xbuf col colb nb vdd 0 colbuf",
-        "ecopy colcopy 0 col 0 1",
-        f"vslope colin colcopy dc 0 ac {0 if signal else 1}",
-        "xbufcopy colin colbcopy nb vdd 0 colbuf",
     ]
     return lines
 
 
-SINK = "@m.xline.xsink.xm1.msky130_fd_pr__nfet_01v8[gds]"
-
-# ngspice writes its notes to stderr unbuffered, which can split a printed line
-# in the log, so the figures go to a file of their own.
-FIGURES = "figures.txt"
-LEVELS = ["out", "aa"]
+def sink(row):
+    return f"@m.xline{row}.xsink.xm1.msky130_fd_pr__nfet_01v8[gds]"
 
 
-def row_prints(pixel, roles, row):
+def row_vectors(pixel, roles, row):
+    """What the operating point of a row keeps: device figures, capacitors and levels."""
     top = f"xpix{row}"
     vectors = []
     for device in measured_transistors(pixel, roles):
@@ -354,30 +358,41 @@ def row_prints(pixel, roles, row):
     for device in pixel.devices.values():
         if device.kind in CAPACITORS:
             vectors.append(probe(top, device, "capacitance"))
-    vectors += [f"v({top}.{net})" for net in LEVELS]
-    vectors += ["v(col)", "v(colb)", "v(refl)", "v(xpref.out)", "v(xpref.aa)", "v(vddp)", SINK]
-    lines = [f"print {' '.join(vectors[start:start + 16])} >> {FIGURES}" for start in range(0, len(vectors), 16)]
-    lines += ["ac lin 1 1 1", "let slope = abs(v(colbcopy))", f"print slope >> {FIGURES}"]
-    return lines
+    vectors += [f"v({top}.out)", f"v({top}.aa)", f"v(col{row})", f"v(colb{row})", sink(row)]
+    return vectors
 
 
-def pixel_deck(where, condition, pixel, roles, supplies, points):
-    """Operating point and figures of every (code, row) in points; supplies maps a code to its levels."""
-    vsup = supply_voltage(where, condition)
-    first_code = points[0][0]
-    rows = sorted({row for _, row in points})
-    control = [".control"]
-    for code, row in points:
-        control += [
-            f"alter vvddp dc={supplies[code]['vddp']:.10g}",
-            f"alter vvpr dc={supplies[code]['vpr']:.10g}",
-            f"alter vpba dc={supplies[code]['pba']:.10g}",
-            f"alter vnb dc={supplies[code]['nb']:.10g}",
-        ]
-        control += [f"alter vsel{other} dc={vsup if other == row else 0:g}" for other in rows]
-        control += ["op", f"echo POINT {code} {row} >> {FIGURES}"] + row_prints(pixel, roles, row)
+COMMON_VECTORS = ["v(refl)", "v(xpref.out)", "v(xpref.aa)", "v(vddp)"]
+
+
+def pixel_deck(where, condition, pixel, roles, supplies, codes, rows):
+    """Operating point of every row at every code, written to op<code>.raw, and the buffers' slopes to ac<code>.raw.
+
+    Only the saved vectors are kept, because reading a device figure by print
+    costs about as much as the operating point in a deck of nine pixels.
+    """
+    vectors = COMMON_VECTORS + [f"v(colb{row})" for row in rows]
+    for row in rows:
+        vectors += row_vectors(pixel, roles, row)
+    vectors = list(dict.fromkeys(vectors))
+    control = [".control", "set filetype=ascii"]
+    control += [f"save {' '.join(vectors[start:start + 16])}" for start in range(0, len(vectors), 16)]
+    for code in codes:
+        control += [f"alter vline_{net} dc={supplies[code][net]:.10g}" for net in SUPPLY_LINES]
+        control += ["op", f"write op{code}.raw", "ac lin 1 1 1", f"write ac{code}.raw"]
     control.append(".endc")
-    lines = pixel_lines(where, condition, supplies[first_code], rows, signal=False) + control
+    lines = pixel_lines(where, condition, supplies[codes[0]], rows, signal=False) + control
+    return "\n".join(lines + [".end", ""])
+
+
+def load_deck(where, condition, supplies, codes):
+    """Current that one row pixel and the reference pixel draw from VDDP at each code."""
+    control = [".control"]
+    for code in codes:
+        control += [f"alter vline_{net} dc={supplies[code][net]:.10g}" for net in SUPPLY_LINES]
+        control += ["op", f"echo CODE {code} >> {FIGURES}", f"print i(vline_vddp) >> {FIGURES}"]
+    control.append(".endc")
+    lines = pixel_lines(where, condition, supplies[codes[0]], [0], signal=False) + control
     return "\n".join(lines + [".end", ""])
 
 
@@ -385,11 +400,11 @@ def noise_deck(where, supplies):
     """Noise of the pixel blocks at COLB with row 0 selected, and the transfers of the supply lines."""
     lines = pixel_lines(where, "corner", supplies, [0], signal=True, solver="")  # KLU breaks .noise
     control = [".control", "set filetype=ascii", "op"]
-    control += [f"noise v(colb) ve0 {NOISE_SWEEP} 1", "setplot noise1", "write noise_pixel.raw"]
+    control += [f"noise v(colb0) ve0 {NOISE_SWEEP} 1", "setplot noise1", "write noise_pixel.raw"]
     control += [f"ac {NOISE_SWEEP}", "write transfer_e.raw", "alter @ve0[acmag]=0"]
-    for source, net in (("vvddp", "vddp"), ("vvpr", "vpr"), ("vpba", "pba"), ("vnb", "nb")):
-        control += [f"alter @{source}[acmag]=1", f"ac {NOISE_SWEEP}", f"write transfer_{net}.raw",
-                    f"alter @{source}[acmag]=0"]
+    for net in SUPPLY_LINES:
+        control += [f"alter @vline_{net}[acmag]=1", f"ac {NOISE_SWEEP}", f"write transfer_{net}.raw",
+                    f"alter @vline_{net}[acmag]=0"]
     control.append(".endc")
     return "\n".join(lines + control + [".end", ""])
 
@@ -426,6 +441,8 @@ def read_raw(path):
         points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + index].split()[1].lower() for index in range(count)]
+        # a device figure in volts is written as v(@m...[vds])
+        names = [re.sub(r"^v\((@.*)\)$", r"\1", name) for name in names]
         body = " ".join(lines[lines.index("Values:") + 1:]).split()
     except (StopIteration, ValueError, IndexError):
         raise ngspice.SimulationError(f"{path} is not an ASCII raw file") from None
@@ -450,7 +467,7 @@ def supply_levels(output, codes):
     for code in codes:
         values = found.get((code,))
         try:
-            levels[code] = {net: values[f"v({net})"] for net in ("vddp", "vpr", "pba", "nb")}
+            levels[code] = {net: values[f"v({net})"] for net in SUPPLY_LINES}
         except (KeyError, TypeError):
             raise ngspice.SimulationError(f"the supply deck printed no levels for code {code}") from None
     return levels
@@ -458,13 +475,13 @@ def supply_levels(output, codes):
 
 # BLOCK FIGURES
 def block_figures(pixel, roles, values, row):
-    """PixelBlocks of one row from the figures that its operating point printed."""
+    """PixelBlocks of one row from the vectors that its operating point kept."""
     top = f"xpix{row}"
 
     def figure(device, name):
         key = probe(top, device, name).lower()
         if key not in values:
-            raise ngspice.SimulationError(f"the pixel deck printed no {key}")
+            raise ngspice.SimulationError(f"the pixel deck kept no {key}")
         return values[key]
 
     transistors = {
@@ -480,7 +497,7 @@ def block_figures(pixel, roles, values, row):
 
     def level(name):
         if name not in values:
-            raise ngspice.SimulationError(f"the pixel deck printed no {name}")
+            raise ngspice.SimulationError(f"the pixel deck kept no {name}")
         return values[name]
 
     def series(first, second):
@@ -518,38 +535,69 @@ def block_figures(pixel, roles, values, row):
         gm_row=follower["gm"], gmb_row=follower["gmbs"], gds_row=follower["gds"],
         g_switch=switch["gds"],
         gm_switch=switch["gm"] + switch["gmbs"],
-        g_col=level(SINK.lower()),
-        buffer_slope=level("slope"),
-        out_v=level(f"v({top}.out)"), aa_v=level(f"v({top}.aa)"), col_v=level("v(col)"),
-        colb_v=level("v(colb)"), ref_out_v=level("v(xpref.out)"), ref_aa_v=level("v(xpref.aa)"),
+        g_col=level(sink(row)),
+        buffer_slope=level(f"slope{row}"),
+        out_v=level(f"v({top}.out)"), aa_v=level(f"v({top}.aa)"), col_v=level(f"v(col{row})"),
+        colb_v=level(f"v(colb{row})"), ref_out_v=level("v(xpref.out)"), ref_aa_v=level("v(xpref.aa)"),
         refl_v=level("v(refl)"),
     )
 
 
 def simulate_blocks(where, pixel, roles, conditions, codes, rows):
-    """{(condition, row, code): PixelBlocks} from the supply and pixel decks."""
+    """{(condition, row, code): PixelBlocks} from the supply and pixel decks.
+
+    The regulator runs first unloaded, then with the current that the pixels
+    draw from VDDP, scaled to the column's nine pixels.
+    """
     table = {}
     for condition in conditions:
         folder = where.folder / "model" / condition
-        (folder / FIGURES).unlink(missing_ok=True)
-        ngspice.run(supply_deck(where, condition, codes), folder, "supplies")
-        supplies = supply_levels((folder / FIGURES).read_text(), codes)
-        (folder / FIGURES).unlink()
-        points = [(code, row) for code in codes for row in rows]
-        ngspice.run(pixel_deck(where, condition, pixel, roles, supplies, points), folder, "pixels")
-        found = printed_points((folder / FIGURES).read_text(), "POINT", 2)
-        for code, row in points:
-            if (code, row) not in found:
-                raise ngspice.SimulationError(f"{condition}: the pixel deck printed no point code {code} row {row}")
-            table[condition, row, code] = model.checked(block_figures(pixel, roles, found[code, row], row))
-    return table, supplies
+        supplies = run_supplies(where, condition, codes, folder, "supplies_unloaded")
+        ngspice.run(load_deck(where, condition, supplies, codes), folder, "load")
+        currents = printed_points(figures_text(folder), "CODE", 1)
+        loads = {}
+        for code in codes:
+            if "i(vline_vddp)" not in currents.get((code,), {}):
+                raise ngspice.SimulationError(f"{condition}: the load deck printed no current for code {code}")
+            loads[code] = -currents[code,]["i(vline_vddp)"] * PIXELS_ON_VDDP / 2
+        supplies = run_supplies(where, condition, codes, folder, "supplies", loads)
+
+        for code in codes:
+            (folder / f"op{code}.raw").unlink(missing_ok=True)
+            (folder / f"ac{code}.raw").unlink(missing_ok=True)
+        ngspice.run(pixel_deck(where, condition, pixel, roles, supplies, codes, rows), folder, "pixels")
+        for code in codes:
+            values = {name: float(vector[0]) for name, vector in read_raw(folder / f"op{code}.raw").items()}
+            slopes = read_raw(folder / f"ac{code}.raw")
+            for row in rows:
+                values[f"slope{row}"] = float(slopes[f"v(colb{row})"][0])
+                table[condition, row, code] = model.checked(block_figures(pixel, roles, values, row))
+    return table, supplies, loads
+
+
+def figures_text(folder):
+    """What the last deck printed to FIGURES, which is then cleared for the next."""
+    path = folder / FIGURES
+    if not path.exists():
+        raise ngspice.SimulationError(f"the deck in {folder} printed no figures")
+    text = path.read_text()
+    path.unlink()
+    return text
+
+
+def run_supplies(where, condition, codes, folder, name, loads=None):
+    (folder / FIGURES).unlink(missing_ok=True)
+    ngspice.run(supply_deck(where, condition, codes, loads), folder, name)
+    return supply_levels(figures_text(folder), codes)
 
 
 # NOISE
-def noise_figures(where, roles, code, levels, blocks):
+def noise_figures(where, roles, code, levels, load, blocks):
     """Input-referred noise over the band, by source, from the blocks' noise densities (uVrms)."""
     folder = where.folder / "model" / "noise"
-    ngspice.run(supply_deck(where, "corner", [], noise_code=code), folder, "supply_noise")
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
+    ngspice.run(supply_deck(where, "corner", [], {code: load}, noise_code=code), folder, "supply_noise")
     ngspice.run(noise_deck(where, levels), folder, "pixel_noise")
 
     spectra = read_raw(folder / "noise_pixel.raw")
@@ -572,10 +620,10 @@ def noise_figures(where, roles, code, levels, blocks):
         return np.interp(np.log10(freq), np.log10(vectors["frequency"]), vectors[name])
 
     lines = {}
-    for net in ("vddp", "vpr", "pba", "nb"):
+    for net in SUPPLY_LINES:
         density = read_raw(folder / f"noise_{net}.raw")
         transfer = read_raw(folder / f"transfer_{net}.raw")
-        lines[net] = (on_grid(density, "onoise_spectrum") * on_grid(transfer, "v(colb)")) ** 2
+        lines[net] = (on_grid(density, "onoise_spectrum") * on_grid(transfer, "v(colb0)")) ** 2
     sources["vddp"] = lines["vddp"]
     sources["bias_lines"] = lines["vpr"] + lines["pba"] + lines["nb"]
 
@@ -584,7 +632,7 @@ def noise_figures(where, roles, code, levels, blocks):
     result = {name: 1e6 * model.input_noise_rms(freq, gain, np.sqrt(power)) for name, power in sources.items()}
     result["total"] = math.sqrt(sum(value**2 for value in result.values()))
     signal = read_raw(folder / "transfer_e.raw")
-    block_gain = np.interp(math.log10(FREQ), np.log10(signal["frequency"]), signal["v(colb)"])
+    block_gain = np.interp(math.log10(FREQ), np.log10(signal["frequency"]), signal["v(colb0)"])
     result["block_gain_1k_db"] = 20 * math.log10(float(block_gain))
     return result
 
@@ -596,17 +644,19 @@ def main():
     roles = pixel_roles(pixel)
 
     if where.sample is not None:
-        # Mismatch: every row and code at both conditions, for a yield of the array.
+        # Mismatch: every row and code at both conditions, for a yield of the
+        # array, and the model's own trim in place of the transistor chain.
         codes = list(range(model.CODES))
-        table, _ = simulate_blocks(where, pixel, roles, model.CONDITIONS, codes, list(ROWS))
+        table, _, _ = simulate_blocks(where, pixel, roles, model.CONDITIONS, codes, list(ROWS))
         model.dump(where.folder / "blocks.json", where.name, where.sample, table)
-        for code in codes:
-            for row in ROWS:
-                report("model_gain_production_db", model.gain_db(table["production", row, code]))
         medians = {code: float(np.median([model.gain_db(table["production", row, code]) for row in ROWS]))
                    for code in codes}
-        code = min(codes, key=lambda item: (abs(medians[item] - 42.0), item))
+        code = min(codes, key=lambda item: (abs(medians[item] - TARGET_DB), item))
         report("model_trim_code", code)
+        report("model_vddp_v", table["corner", 0, code].vddp)
+        for name in SAMPLE_FIGURES:
+            for row in ROWS:
+                report(f"block_{name}", getattr(table["corner", row, code], name))
         for row in ROWS:
             report("model_gain_1k_db", model.gain_db(table["corner", row, code]))
         for row in ROWS:
@@ -617,7 +667,7 @@ def main():
     search = trim(where)
     code = search.code
     report("trim_code", code)
-    table, supplies = simulate_blocks(where, pixel, roles, ["corner"], [code], [0])
+    table, supplies, loads = simulate_blocks(where, pixel, roles, ["corner"], [code], [0])
     model.dump(where.folder / "blocks.json", where.name, None, table)
     blocks = table["corner", 0, code]
     modelled = model.gain_db(blocks)
@@ -638,12 +688,13 @@ def main():
         report(f"chain_stage_{name}_db", rows[0]["stages"][name])
 
     report("model_vddp_v", blocks.vddp)
+    report("model_vddp_load_ua", 1e6 * loads[code])
     report("model_col_v", blocks.col_v)
     report("chain_col_v", col_v)
     report("model_offset_mv", 1000 * model.offset_v(blocks))
     report("chain_row_offset_mv", chain_offset_mv)
 
-    noise = noise_figures(where, roles, code, supplies[code], blocks)
+    noise = noise_figures(where, roles, code, supplies[code], loads[code], blocks)
     report("block_gain_1k_db", noise.pop("block_gain_1k_db"))
     report("model_noise_uvrms", noise.pop("total"))
     for name, value in noise.items():

@@ -185,7 +185,6 @@ def as_array(blocks):
 (VDDP, C_IN, C_X, C_XY, C_XZ, C_XOUT, C_XAA, G_PR1, GM1, GDS1, C_Y, C_YX, C_YZ, C_YOUT, C_YAA, GM2, GDS2,
  G_PR2, C_Z, C_ZY, C_ZOUT, C_ZAA, C_OUT, C_OUTZ, C_OUTY, C_OUTAA, GM_AA, GDS_AA, G_AA_LOAD, C_AA, C_AAOUT,
  C_AAS, GM_ROW, GMB_ROW, GDS_ROW, G_SWITCH, GM_SWITCH, G_COL, BUFFER_SLOPE) = range(39)
-assert NAMES[BUFFER_SLOPE] == "buffer_slope" and NAMES[C_AAS] == "c_aas" and NAMES[G_PR2] == "g_pr2"
 
 
 @numba.njit(cache=True)
@@ -224,7 +223,7 @@ def gain(p, freq):
     return total
 
 
-@numba.njit(cache=True, parallel=False)
+@numba.njit(cache=True)
 def gains_db(table, freq):
     """Gain in dB of every row of a parameter table (pixels, codes or samples) at freq."""
     out = np.empty(table.shape[0])

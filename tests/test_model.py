@@ -129,6 +129,13 @@ def test_composed_gain_of_synthetic_pixel():
     assert stages["c2_cf"] == pytest.approx(20 * math.log10(4), abs=1e-4)
 
 
+def test_parameter_indices_follow_the_names():
+    indices = {name: value for name, value in vars(model).items() if name.isupper() and name.lower() in model.INDEX}
+    assert len(indices) == len(model.NAMES) - 7  # the seven levels are not in the gain
+    for name, value in indices.items():
+        assert model.NAMES[value] == name.lower()
+
+
 def test_gains_over_a_table():
     table = model.as_array([synthetic(), synthetic(gm1=4e-6), synthetic(buffer_slope=0.5)])
     gains = model.gains_db(table, F)
@@ -252,6 +259,12 @@ def test_doubled_device_is_refused():
         bench.pixel_roles(bench.read_pixel(text))
 
 
+def test_repeated_instance_name_is_refused():
+    line = "X5 xamp_y PRST xamp_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.3"
+    with pytest.raises(bench.NetlistError, match="x5"):
+        bench.read_pixel(pixel_text().replace(line, line + "\n" + line))
+
+
 def test_device_with_swapped_ends_is_found():
     line = "X1 VSS xamp_x xamp_y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5.3"
     text = pixel_text().replace(line, "X1 xamp_y xamp_x VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5.3")
@@ -299,7 +312,8 @@ def test_reverse_device_swaps_intrinsic_drain_and_source():
 
 def test_net_matrix_adds_wiring_and_capacitors():
     pixel = bench.read_pixel(pixel_text())
-    matrix = bench.capacitance(pixel, {}, {name: 1e-12 for name, d in pixel.devices.items() if d.kind == "cap_mim_m3_1"})
+    mims = {name: 1e-12 for name, device in pixel.devices.items() if device.kind == "cap_mim_m3_1"}
+    matrix = bench.capacitance(pixel, {}, mims)
     assert -matrix["xamp_x", "e"] == pytest.approx(1.049e-12)
     assert -matrix["xamp_x", "xamp_y"] == pytest.approx(1.4e-15)
     assert matrix["xamp_x", "xamp_x"] == pytest.approx(1.049e-12 + 1.4e-15)
@@ -317,9 +331,21 @@ def test_ascii_raw_with_complex_vectors(tmp_path):
     assert list(vectors["frequency"]) == [100.0, 1000.0] and list(vectors["v(colb)"]) == [5.0, 2.0]
 
 
+def test_raw_device_figure_in_volts_keeps_its_name(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(
+        "Title: x\nNo. Variables: 2\nNo. Points: 1\nVariables:\n"
+        "\t0\tv(@m.xpix0.x1.msky130_fd_pr__nfet_01v8[vds])\tvoltage\n\t1\tv(col0)\tvoltage\nValues:\n"
+        " 0\t-9.0e-03\n\t4.0e-01\n"
+    )
+    vectors = bench.read_raw(path)
+    assert vectors["@m.xpix0.x1.msky130_fd_pr__nfet_01v8[vds]"][0] == -9e-3 and vectors["v(col0)"][0] == 0.4
+
+
 def test_short_raw_is_refused(tmp_path):
     path = tmp_path / "ac.raw"
-    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tf\tf\n\t1\tv\tv\nValues:\n 0\t1\n\t2\n")
+    path.write_text("Title: x\nNo. Variables: 2\nNo. Points: 2\nVariables:\n\t0\tf\tf\n\t1\tv\tv\n"
+                    "Values:\n 0\t1\n\t2\n")
     with pytest.raises(bench.ngspice.SimulationError):
         bench.read_raw(path)
 
