@@ -429,3 +429,161 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
   is, which puts about 4.5 % more on each MIM, and the trim takes up the difference.
 - INV2's devices are each drawn as one finger of the schematic's total width. LVS compares W and
   L, and the extraction carries the drawn junctions.
+
+Model
+-----
+
+The model (pappixelcolumn/model.py) gives the gain from E to COLB as the product of six stage
+gains. Each stage is the nodal equation of its own nodes, and a coupling from a later node is
+counted through that node's gain, so the chain is solved from COLB back to E. The parameters
+are figures of the blocks at the corner and never constants fitted to the chain. The model
+testbench (benches/model.py) simulates the blocks, fills the parameters, and compares the model
+with the transistor chain at the chain's own production trim code.
+
+We write s = j 2 pi f, c_a for the whole capacitance on node a, c_ab for the charge that node b
+moves on node a per volt, and G for a stage's gain:
+
+- Row follower: with line = g_sw / (g_sw + gm_sw + g_col), G_row = line gm / (gm + gmb + gds +
+  line g_col). The select switch carries the follower's current with its source on COL, so
+  besides its channel conductance g_sw its own gm and gmb (gm_sw) act when COL moves.
+- Anti-alias follower: G_aa = (gm + s c_aa,out) / (gm + gds + g_load + s (c_aa - c_aa,s G_row)).
+  Its body sits on its own source, so gmb drops out. Clp is in c_aa, and the row follower's
+  gate-to-source part c_aa,s is bootstrapped.
+- C2/CF stage: G2 = -(Y_zy / Y_zo) (1 - feedthrough) / (1 + 1/T), with Y_zy = s c_zy, Y_zo =
+  g_pr2 + s (c_z,out + c_z,aa G_aa) and the loop gain T = (gm2 - Y_oz) Y_zo / (Y_zz Y_oo). The
+  wiring from AA into Z acts through G_aa, so it adds to CF there.
+- INV1: G1 = (s c_yx + g_pr1 - gm1) / (gds1 + g_pr1 + s c_y - s (c_yz v_z/v_y + c_y,out G2 + c_y,aa
+  G2 G_aa)), with gm and gds of the NMOS and PMOS summed.
+- Cin divider: v_x/v_e = s c_in / (s c_x + g_pr1 - (s c_xy + g_pr1) G1 - s (c_xz v_z + c_x,out v_out
+  + c_x,aa v_aa)/v_x). The Miller part of INV1's Cgd and the wiring from Y is c_xy G1.
+- Column buffer: its small-signal slope at the level of COL.
+
+The parameters come from four decks at the corner's temperature and supply (and at 27 C and
+1.8 V for the production condition):
+
+.. list-table::
+   :header-rows: 1
+
+   * - parameter
+     - from
+   * - VDDP, VPR, PBA, NB at the code
+     - preg, prbias and bias blocks, first unloaded, then loaded with the pixels' VDDP current
+   * - pixels' VDDP current
+     - one row pixel and the reference pixel on ideal lines, scaled to nine pixels
+   * - gm, gds, gmb of each device
+     - BSIM4 operating point of the extracted pixel (``@m...[gm]``)
+   * - c_a and c_ab
+     - net capacitance matrix of the extracted pixel: each transistor's BSIM4 intrinsic,
+       overlap and junction capacitances, the MIM capacitors' values and the extracted wiring
+   * - g_pr1, g_pr2
+     - gds of each pseudo-resistor's two devices in series
+   * - g_load of the anti-alias follower
+     - output conductance of its two cascoded PMOS sources
+   * - g_col
+     - gds of the colline sink
+   * - buffer slope
+     - .ac at 1 Hz of the colbuf block, driven in series with its input at the COL level
+
+In the pixel deck each row pixel is selected onto a column line of its own, with its own
+colline block and colbuf, and the reference pixel sits on the first line's REFL. One operating
+point and one .ac then serve every row at a code. Each device is found in the extraction by
+its connections (INV1's NMOS is the nfet_01v8_lvt with its gate on xamp_x between xamp_y and
+VSS), and a missing or doubled device stops the testbench.
+
+The offset of COLB - REFL is the sum of the pixel's output level against the reference pixel's,
+the two anti-alias followers' shifts, the two row followers' shifts and the buffer's own offset.
+The input-referred noise divides each source's noise density at COLB by the model's gain and
+integrates it from 300 Hz to 5 kHz. INV1 and the pseudo-resistors are read from the pixel deck's
+.noise by device, the rest of the pixel deck is INV2 to the column buffer, and VDDP, VPR, PBA and
+NB are the supply blocks' noise densities times their transfer to COLB. The last four are taken
+as independent, although VPR follows part of VDDP's noise through the prbias replica. Noise and
+offset are printed for reading only.
+
+Figures from ``signoff sim signoff/column.toml model --corner C --samples 0 -j 1``, each on the
+extracted pixel, against the transistor chain's rows at the same code. The chain's noise is the
+chain testbench's .noise from the README's results. The CPU time is the whole signoff run's,
+trim and chain included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - trim code
+     - model (dB)
+     - transistors, 8 rows (dB)
+     - gain_err_db, worst row
+     - model noise (uVrms)
+     - chain noise (uVrms)
+     - CPU (s)
+   * - tt
+     - 9
+     - 42.044
+     - 42.018 to 42.020
+     - 0.026
+     - 8.51
+     - 8.53
+     - 66
+   * - ss_cold
+     - 10
+     - 41.578
+     - 41.557 to 41.559
+     - 0.021
+     - 12.04
+     - 12.05
+     - 64
+   * - ss_hot
+     - 10
+     - 42.444
+     - 42.419 to 42.420
+     - 0.025
+     - 9.24
+     - 9.25
+     - 60
+   * - ff_hot
+     - 8
+     - 42.070
+     - 42.020 to 42.021
+     - 0.050
+     - 8.57
+     - 8.57
+     - 53
+
+Every stage agrees with the chain's node voltages within about 0.01 dB, except INV1 at ff_hot
+(38.815 against 38.786 dB). The operating points agree there within 0.02 mV, and the rest was not traced
+further. At tt the noise is INV1 7.05, VDDP 4.74, INV2 to the buffer 0.46, bias lines 0.34 and the
+pseudo-resistors 0.02 uVrms. The modelled offset of a nominal row is 5 to 21 uV, against 4 to
+21 uV in the chain (row 0).
+
+The chain's gains in this testbench come from one operating point with row 0 selected and every
+electrode driven, as in the production trim: each row's own pixel gain to AA times row 0's
+follower and the buffer. Without mismatch the rows' followers are one circuit, and eight
+operating points of the whole column would cost about 75 s a corner.
+
+Under mismatch (SIGNOFF_SEED set) the testbench skips the chain. It runs every row and code at
+both conditions, picks its own trim code from the median of the production gains, prints the
+block figures that it used, and writes them to blocks.json. The file is one JSON object with
+format (``pappixelcolumn block figures 1``), corner, sample, units (name to unit) and records, a
+list of flat objects that hold condition (production or corner), row, code and every field of
+PixelBlocks in S, F and V. ``model.load`` reads it back and refuses a missing, doubled,
+non-numeric or non-finite figure. This mode has run once, outside signoff, on the tt models with
+mismatch switched on (seed 3), in 1.7 CPU-minutes. The array yield that reads these files is
+not written.
+
+Failures met while building the model:
+
+- The Cin divider read -3.5 dB against -1.6 dB in the block's .ac. BSIM4 reports its intrinsic
+  capacitances in the frame of the conducting direction, and its vds with the PMOS sign folded
+  in. The first cut took a PMOS as reversed when that vds was positive, which put INV1 PMOS's
+  gate-to-source capacitance (4.9 fF) where its gate-to-drain part belongs. Both types are now
+  reversed when the reported vds is negative, which was checked against the AC currents of a
+  single reversed NMOS.
+- The row follower read -1.61 dB against -1.75 dB. The select switch passes the follower's
+  current with 9 mV across it, and its gm and gmb (14.6 uS against 0.9 mS of channel) took 1.7 %
+  off the line. The equation now carries them.
+- At ff_hot the model read 0.068 dB high. The regulator had run unloaded, and the pixels draw
+  6.6 uA from VDDP there against 1.3 uA at tt, which put VDDP 3.7 mV high. The regulator now runs
+  again with the pixels' current.
+- A mismatch run took 12.5 minutes. Reading 500 device figures by print cost 1.2 s a row in a
+  deck of nine pixels, against 0.9 s for its operating point, and every row needed its own
+  operating point on the shared line. The figures are now kept with save and written as one raw
+  file, and each row has its own line, so one operating point serves all rows.
