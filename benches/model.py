@@ -268,7 +268,7 @@ def deck_start(where, condition, title, solver="klu"):
         lines += [f".temp {PRODUCTION_TEMP:g}", f".param vsup={PRODUCTION_VDD:g}"]
     else:
         lines += [f".param vsup={where.vdd}"]
-    return lines + [f".include {where.netlist}"]
+    return lines
 
 
 def supply_deck(where, condition, codes, loads=None, noise_code=None):
@@ -323,7 +323,7 @@ def pixel_lines(where, condition, supplies, rows, signal, solver="klu"):
     that one .ac gives every buffer's small-signal slope at the level that
     its row sets. With signal the drive is on row 0's electrode instead.
     """
-    lines = deck_start(where, condition, "pixel blocks", solver)
+    lines = deck_start(where, condition, "pixel blocks", solver) + [f".include {where.netlist}"]
     lines += [f".include {ROOT}/build/netlist/{block}.spice" for block in ("colline", "colbuf")]
     lines += ["vsup vdd 0 {vsup}", "vhigh high 0 {vsup}", "vpch pch 0 0"]
     lines += [f"vline_{net} {net} 0 {supplies[net]:.10g}" for net in SUPPLY_LINES]
@@ -400,7 +400,7 @@ def noise_deck(where, supplies):
     """Noise of the pixel blocks at COLB with row 0 selected, and the transfers of the supply lines."""
     lines = pixel_lines(where, "corner", supplies, [0], signal=True, solver="")  # KLU breaks .noise
     control = [".control", "set filetype=ascii", "op"]
-    control += [f"noise v(colb0) ve0 {NOISE_SWEEP} 1", "setplot noise1", "write noise_pixel.raw"]
+    control += [f"noise v(colb0) ve0 {NOISE_SWEEP} 1", "setplot previous", "write noise_pixel.raw"]
     control += [f"ac {NOISE_SWEEP}", "write transfer_e.raw", "alter @ve0[acmag]=0"]
     for net in SUPPLY_LINES:
         control += [f"alter @vline_{net}[acmag]=1", f"ac {NOISE_SWEEP}", f"write transfer_{net}.raw",
@@ -615,6 +615,7 @@ def noise_figures(where, roles, code, levels, load, blocks):
 
     sources = {"inv1": devices(roles.inv1), "pseudo_resistor": devices(roles.pr1 + roles.pr2)}
     sources["inv2_to_buffer"] = np.clip(total - sources["inv1"] - sources["pseudo_resistor"], 0.0, None)
+
     # .ac and .noise place their points a little differently on one sweep
     def on_grid(vectors, name):
         return np.interp(np.log10(freq), np.log10(vectors["frequency"]), vectors[name])

@@ -502,7 +502,8 @@ offset are printed for reading only.
 Figures from ``signoff sim signoff/column.toml model --corner C --samples 0 -j 1``, each on the
 extracted pixel, against the transistor chain's rows at the same code. The chain's noise is the
 chain testbench's .noise from the README's results. The CPU time is the whole signoff run's,
-trim and chain included.
+trim and chain included, of which the trim takes about half. A later tt run of the same
+testbench, with the machine busier, took 83 s.
 
 .. list-table::
    :header-rows: 1
