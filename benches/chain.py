@@ -189,11 +189,16 @@ def light_rows(where, code):
     temperatures = ngspice.analysis_temperatures(output)
     if any(abs(t - where.temp) > 1e-6 for t in temperatures):
         raise ngspice.SimulationError(f"analyses ran at {sorted(set(temperatures))} C, expected {where.temp} C")
+    return light_figures(ngspice.results(output))
+
+
+def light_figures(found):
+    """Rows (gain and stages), COL (V) and COLB - REFL (mV) from the light deck's results."""
     names = ["col", "colb_refl", "gain"] + [f"stage_{name}" for name in STAGE_NODES]
-    found = ngspice.results(output, names)
     counts = {"col": 1, "colb_refl": 1}
-    if any(len(found[name]) != counts.get(name, len(ROWS)) for name in names):
-        raise ngspice.SimulationError("the light chain deck printed a wrong number of results")
+    for name in names:
+        if len(found.get(name, [])) != counts.get(name, len(ROWS)):
+            raise ngspice.SimulationError(f"the light chain deck printed {len(found.get(name, []))} of {name}")
     rows = []
     for row in ROWS:
         stages = {name: found[f"stage_{name}"][row] for name in STAGE_NODES}

@@ -639,6 +639,17 @@ def noise_figures(where, roles, code, levels, load, blocks):
 
 
 # BENCH
+def gain_errors(modelled, measured):
+    """(row, |model - transistors| in dB) for every row, worst first."""
+    if len(modelled) != len(measured) or not modelled:
+        raise ValueError("the model and the chain must give one gain for each row")
+    values = [float(value) for value in (*modelled, *measured)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"a gain is not finite: {values}")
+    errors = [(row, abs(model_db - chain_db)) for row, (model_db, chain_db) in enumerate(zip(modelled, measured))]
+    return sorted(errors, key=lambda item: (-item[1], item[0]))
+
+
 def main():
     where = corner()
     pixel = read_pixel(Path(where.netlist).read_text())
@@ -674,10 +685,10 @@ def main():
     modelled = model.gain_db(blocks)
 
     rows, col_v, chain_offset_mv = chain.light_rows(where, code)
-    errors = sorted(((abs(modelled - rows[row]["gain_1k_db"]), row) for row in ROWS), reverse=True)
-    for error, row in errors:
+    errors = gain_errors([modelled] * len(ROWS), [row["gain_1k_db"] for row in rows])
+    for row, error in errors:
         report("gain_err_db", error)
-    report("gain_err_worst_row", errors[0][1])
+    report("gain_err_worst_row", errors[0][0])
     for row in ROWS:
         report("model_gain_1k_db", modelled)
     for row in ROWS:

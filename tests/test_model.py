@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
+import chain  # noqa: E402
 import model as bench  # noqa: E402
 from pappixelcolumn import model  # noqa: E402
 
@@ -355,3 +356,41 @@ def test_printed_points_refuse_a_repeat():
     assert bench.printed_points(output, "POINT", 2) == {(9, 0): {"@m.x[gm]": 1e-6}, (9, 1): {"v(col)": 0.4}}
     with pytest.raises(bench.ngspice.SimulationError):
         bench.printed_points(output + "POINT 9 0\n", "POINT", 2)
+
+
+# COMPARISON WITH THE CHAIN
+def test_worst_row_first_in_both_orders():
+    assert bench.gain_errors([42.0, 42.0], [41.9, 42.3]) == [(1, pytest.approx(0.3)), (0, pytest.approx(0.1))]
+    assert bench.gain_errors([42.0, 42.0], [42.3, 41.9]) == [(0, pytest.approx(0.3)), (1, pytest.approx(0.1))]
+    assert bench.gain_errors([41.0], [42.0])[0][1] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("modelled, measured", [([42.0], [42.0, 42.1]), ([], []), ([float("nan")], [42.0])])
+def test_bad_gains_are_refused(modelled, measured):
+    with pytest.raises(ValueError):
+        bench.gain_errors(modelled, measured)
+
+
+def light_results(rows=8):
+    found = {"col": [0.39], "colb_refl": [2e-5], "gain": [42.0 + row / 100 for row in range(rows)]}
+    for name in chain.STAGE_NODES:
+        found[f"stage_{name}"] = [1.0] * rows
+    return found
+
+
+def test_light_chain_figures():
+    rows, col_v, offset_mv = chain.light_figures(light_results())
+    assert rows[3]["gain_1k_db"] == 42.03 and rows[3]["stages"]["inv1"] == 1.0
+    assert col_v == 0.39 and offset_mv == pytest.approx(0.02)
+
+
+@pytest.mark.parametrize("edit", [
+    lambda found: found.pop("gain"),
+    lambda found: found["stage_c2_cf"].pop(),
+    lambda found: found["col"].append(0.4),
+])
+def test_light_chain_with_a_missing_result_fails(edit):
+    found = light_results()
+    edit(found)
+    with pytest.raises(chain.ngspice.SimulationError):
+        chain.light_figures(found)

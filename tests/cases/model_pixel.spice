@@ -1,4 +1,4 @@
-* flat pixel in the form of the layout extraction, written by hand for the model's device search
+* flat pixel in the form of the layout extraction, for the tests of the model's device search
 .subckt pixel E STIM STIMEN STIMENB PRST PRSTB BOOSTB SEL VPR PBA COL VDDP VDD VSS
 X1 VSS xamp_x xamp_y VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=5.3
 X2 VDDP xamp_x xamp_y VDDP sky130_fd_pr__pfet_01v8_lvt w=7.5 l=1.5
