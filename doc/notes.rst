@@ -502,8 +502,8 @@ offset are printed for reading only.
 Figures from ``signoff sim signoff/column.toml model --corner C --samples 0 -j 1``, each on the
 extracted pixel, against the transistor chain's rows at the same code. The chain's noise is the
 chain testbench's .noise from the README's results. The CPU time is the whole signoff run's,
-trim and chain included, of which the trim takes about half. A later tt run of the same
-testbench, with the machine busier, took 83 s.
+trim and chain included, of which the trim takes about half. These runs shared the machine with
+other work; earlier runs of the same testbench took 53 to 66 s.
 
 .. list-table::
    :header-rows: 1
@@ -523,7 +523,7 @@ testbench, with the machine busier, took 83 s.
      - 0.026
      - 8.51
      - 8.53
-     - 66
+     - 77
    * - ss_cold
      - 10
      - 41.578
@@ -531,7 +531,7 @@ testbench, with the machine busier, took 83 s.
      - 0.021
      - 12.04
      - 12.05
-     - 64
+     - 71
    * - ss_hot
      - 10
      - 42.444
@@ -539,7 +539,7 @@ testbench, with the machine busier, took 83 s.
      - 0.025
      - 9.24
      - 9.25
-     - 60
+     - 78
    * - ff_hot
      - 8
      - 42.070
@@ -547,7 +547,7 @@ testbench, with the machine busier, took 83 s.
      - 0.050
      - 8.57
      - 8.57
-     - 53
+     - 60
 
 Every stage agrees with the chain's node voltages within about 0.01 dB, except INV1 at ff_hot
 (38.815 against 38.786 dB). The operating points agree there within 0.02 mV, and the rest was not traced

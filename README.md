@@ -169,7 +169,7 @@ the sky130A PDK under $PDK_ROOT. .ci/run installs the Python packages (numpy, py
 | rtl/ | the sequencer |
 | layout/ | Magic script of the pixel and the strip, the pixel's extraction with its own junctions, the strip plot |
 | benches/ | ngspice decks and command testbenches |
-| pappixelcolumn/ | trim search, measurements, ngspice runner |
+| pappixelcolumn/ | trim search, measurements, ngspice runner, the model of the pixel chain |
 | tests/ | pytest, with cases/ (decks the tests run) and faults/ (planted faults) |
 | signoff/ | column.toml, crossings.toml, strip.toml, junctions.toml, the locked limits and the pending list |
 | doc/ | design review, design notes and the strip plot |
