@@ -550,8 +550,12 @@ other work; earlier runs of the same testbench took 53 to 66 s.
      - 60
 
 Every stage agrees with the chain's node voltages within about 0.01 dB, except INV1 at ff_hot
-(38.815 against 38.786 dB). The operating points agree there within 0.02 mV, and the rest was not traced
-further. At tt the noise is INV1 7.05, VDDP 4.74, INV2 to the buffer 0.46, bias lines 0.34 and the
+(38.815 against 38.786 dB). The chain drives every electrode at once, as the production trim
+does, and at ff_hot the pixels' supply currents then move VDDP by 4.8 mV per volt at E through
+the regulator's output impedance, against 0.3 mV at tt. With only row 0's electrode driven, the
+chain's INV1 reads 38.811 dB there and row 0's gain 42.041 dB. The model's supply lines are ideal
+at AC. The Cin divider and the C2/CF stage read about 0.01 dB high at every corner, which was not
+traced further. At tt the noise is INV1 7.05, VDDP 4.74, INV2 to the buffer 0.46, bias lines 0.34 and the
 pseudo-resistors 0.02 uVrms. The modelled offset of a nominal row is 5 to 21 uV, against 4 to
 21 uV in the chain (row 0).
 
