@@ -486,7 +486,9 @@ The parameters come from four decks at the corner's temperature and supply (and 
 
 In the pixel deck each row pixel is selected onto a column line of its own, with its own
 colline block and colbuf, and the reference pixel sits on the first line's REFL. One operating
-point and one .ac then serve every row at a code. Each device is found in the extraction by
+point and one .ac then serve every row at a code. In the column the rows share one line, sink
+and buffer, so under mismatch each row here has its own draw of them, and the deselected rows'
+switches are missing from each line. Each device is found in the extraction by
 its connections (INV1's NMOS is the nfet_01v8_lvt with its gate on xamp_x between xamp_y and
 VSS), and a missing or doubled device stops the testbench.
 
@@ -571,7 +573,7 @@ format (``pappixelcolumn block figures 1``), corner, sample, units (name to unit
 list of flat objects that hold condition (production or corner), row, code and every field of
 PixelBlocks in S, F and V. ``model.load`` reads it back and refuses a missing, doubled,
 non-numeric or non-finite figure. This mode has run once, outside signoff, on the tt models with
-mismatch switched on (seed 3), in 1.7 CPU-minutes. The array yield that reads these files is
+mismatch switched on (seed 3), in about 2 CPU-minutes. The array yield that reads these files is
 not written.
 
 Failures met while building the model:
