@@ -500,13 +500,9 @@ def block_figures(pixel, roles, values, row):
             raise ngspice.SimulationError(f"the pixel deck kept no {name}")
         return values[name]
 
-    def series(first, second):
-        return 1.0 / (1.0 / first + 1.0 / second)
-
     x, y, z, out, aa, s = "xamp_x", "xamp_y", "xamp_z", "out", "aa", roles.row_source
-    operating = {name: transistors[name] for name in transistors}
-    pr1 = [operating[d.name]["gds"] for d in roles.pr1]
-    pr2 = [operating[d.name]["gds"] for d in roles.pr2]
+    operating = transistors
+    m1, m2 = other_end(roles.pr1[0], x), other_end(roles.pr2[0], z)
     load = 0.0
     for cascode, source in zip(roles.aa_cascodes, roles.aa_sources):
         upper = operating[cascode.name]
@@ -519,13 +515,15 @@ def block_figures(pixel, roles, values, row):
     return dict(
         vddp=level("v(vddp)"),
         c_in=c(x, "e"), c_x=c(x, x), c_xy=c(x, y), c_xz=c(x, z), c_xout=c(x, out), c_xaa=c(x, aa),
-        g_pr1=series(*pr1),
+        g_pr1x=operating[roles.pr1[0].name]["gds"], g_pr1y=operating[roles.pr1[1].name]["gds"],
+        c_xm1=c(x, m1), c_m1x=c(m1, x), c_m1y=c(m1, y), c_ym1=c(y, m1), c_m1=c(m1, m1),
         gm1=sum(operating[d.name]["gm"] for d in roles.inv1),
         gds1=sum(operating[d.name]["gds"] for d in roles.inv1),
         c_y=c(y, y), c_yx=c(y, x), c_yz=c(y, z), c_yout=c(y, out), c_yaa=c(y, aa),
         gm2=sum(operating[d.name]["gm"] for d in roles.inv2),
         gds2=sum(operating[d.name]["gds"] for d in roles.inv2),
-        g_pr2=series(*pr2),
+        g_pr2z=operating[roles.pr2[0].name]["gds"], g_pr2out=operating[roles.pr2[1].name]["gds"],
+        c_zm2=c(z, m2), c_m2z=c(m2, z), c_m2out=c(m2, out), c_outm2=c(out, m2), c_m2=c(m2, m2),
         c_z=c(z, z), c_zy=c(z, y), c_zout=c(z, out), c_zaa=c(z, aa),
         c_out=c(out, out), c_outz=c(out, z), c_outy=c(out, y), c_outaa=c(out, aa),
         gm_aa=operating[roles.aa_follower.name]["gm"],

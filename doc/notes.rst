@@ -449,13 +449,17 @@ moves on node a per volt, and G for a stage's gain:
 - Anti-alias follower: G_aa = (gm + s c_aa,out) / (gm + gds + g_load + s (c_aa - c_aa,s G_row)).
   Its body sits on its own source, so gmb drops out. Clp is in c_aa, and the row follower's
   gate-to-source part c_aa,s is bootstrapped.
+- Pseudo-resistor from a to b with its middle node m eliminated: with A = g_a + s c_ma, B = g_b +
+  s c_mb and D = g_a + g_b + s c_m, it sets y_aa = g_a - (g_a + s c_am) A/D at a and y_ab = (g_a +
+  s c_am) B/D across, and the same from b's side. The middle node's junctions face the wells on
+  Y (or OUT), so it follows that node, and its wiring to X (or Z) acts through the stage's gain.
 - C2/CF stage: G2 = -(Y_zy / Y_zo) (1 - feedthrough) / (1 + 1/T), with Y_zy = s c_zy, Y_zo =
-  g_pr2 + s (c_z,out + c_z,aa G_aa) and the loop gain T = (gm2 - Y_oz) Y_zo / (Y_zz Y_oo). The
+  y_zo,pr + s (c_z,out + c_z,aa G_aa) and the loop gain T = (gm2 - Y_oz) Y_zo / (Y_zz Y_oo). The
   wiring from AA into Z acts through G_aa, so it adds to CF there.
-- INV1: G1 = (s c_yx + g_pr1 - gm1) / (gds1 + g_pr1 + s c_y - s (c_yz v_z/v_y + c_y,out G2 + c_y,aa
-  G2 G_aa)), with gm and gds of the NMOS and PMOS summed.
-- Cin divider: v_x/v_e = s c_in / (s c_x + g_pr1 - (s c_xy + g_pr1) G1 - s (c_xz v_z + c_x,out v_out
-  + c_x,aa v_aa)/v_x). The Miller part of INV1's Cgd and the wiring from Y is c_xy G1.
+- INV1: G1 = (s c_yx + y_yx,pr - gm1) / (gds1 + y_yy,pr + s c_y - s (c_yz v_z/v_y + c_y,out G2 +
+  c_y,aa G2 G_aa)), with gm and gds of the NMOS and PMOS summed.
+- Cin divider: v_x/v_e = s c_in / (s c_x + y_xx,pr - (s c_xy + y_xy,pr) G1 - s (c_xz v_z + c_x,out
+  v_out + c_x,aa v_aa)/v_x). The Miller part of INV1's Cgd and the wiring from Y is c_xy G1.
 - Column buffer: its small-signal slope at the level of COL.
 
 The parameters come from four decks at the corner's temperature and supply (and at 27 C and
@@ -475,8 +479,8 @@ The parameters come from four decks at the corner's temperature and supply (and 
    * - c_a and c_ab
      - net capacitance matrix of the extracted pixel: each transistor's BSIM4 intrinsic,
        overlap and junction capacitances, the MIM capacitors' values and the extracted wiring
-   * - g_pr1, g_pr2
-     - gds of each pseudo-resistor's two devices in series
+   * - pseudo-resistors
+     - gds of each of their two devices, and the capacitance matrix at their middle nodes
    * - g_load of the anti-alias follower
      - output conductance of its two cascoded PMOS sources
    * - g_col
@@ -520,44 +524,45 @@ other work; earlier runs of the same testbench took 53 to 66 s.
      - CPU (s)
    * - tt
      - 9
-     - 42.044
+     - 42.020
      - 42.018 to 42.020
-     - 0.026
-     - 8.51
+     - 0.001
+     - 8.54
      - 8.53
-     - 77
+     - 82
    * - ss_cold
      - 10
-     - 41.578
+     - 41.560
      - 41.557 to 41.559
-     - 0.021
-     - 12.04
+     - 0.003
+     - 12.06
      - 12.05
-     - 71
+     - 74
    * - ss_hot
      - 10
-     - 42.444
+     - 42.420
      - 42.419 to 42.420
-     - 0.025
-     - 9.24
+     - 0.001
+     - 9.26
      - 9.25
-     - 78
+     - 79
    * - ff_hot
      - 8
-     - 42.070
+     - 42.044
      - 42.020 to 42.021
-     - 0.050
+     - 0.023
+     - 8.60
      - 8.57
-     - 8.57
-     - 60
+     - 73
 
-Every stage agrees with the chain's node voltages within about 0.01 dB, except INV1 at ff_hot
-(38.815 against 38.786 dB). The chain drives every electrode at once, as the production trim
-does, and at ff_hot the pixels' supply currents then move VDDP by 4.8 mV per volt at E through
-the regulator's output impedance, against 0.3 mV at tt. With only row 0's electrode driven, the
-chain's INV1 reads 38.811 dB there and row 0's gain 42.041 dB. The model's supply lines are ideal
-at AC. The Cin divider and the C2/CF stage read about 0.01 dB high at every corner, which was not
-traced further. At tt the noise is INV1 7.05, VDDP 4.74, INV2 to the buffer 0.46, bias lines 0.34 and the
+Every stage agrees with the chain's node voltages within 0.01 dB, except INV1 at ff_hot (38.815
+against 38.786 dB). The chain drives every electrode at once, as the production trim does, and
+at ff_hot the pixels' supply currents then move VDDP by 4.8 mV per volt at E through the
+regulator's output impedance, against 0.3 mV at tt. With only row 0's electrode driven, the
+chain's INV1 reads 38.811 dB there and row 0's gain 42.041 dB, 0.002 dB from the model. The
+model's supply lines are ideal at AC.
+
+At tt the noise is INV1 7.07, VDDP 4.76, INV2 to the buffer 0.46, bias lines 0.34 and the
 pseudo-resistors 0.02 uVrms. The modelled offset of a nominal row is 5 to 21 uV, against 4 to
 21 uV in the chain (row 0).
 
@@ -590,6 +595,13 @@ Failures met while building the model:
 - At ff_hot the model read 0.068 dB high. The regulator had run unloaded, and the pixels draw
   6.6 uA from VDDP there against 1.3 uA at tt, which put VDDP 3.7 mV high. The regulator now runs
   again with the pixels' current.
+- The Cin divider and the C2/CF stage read about 0.01 dB high at every corner, together 0.02
+  to 0.03 dB. Each pseudo-resistor was one conductance between its ends, which left its middle
+  node at AC ground. That node's junctions face the wells on Y, so it follows Y at 0.72 (tt), and
+  its 0.027 fF of wiring to X acts as about 1.7 fF of Miller capacitance there, 0.012 dB of the
+  divider. The same holds for the second pseudo-resistor at Z. The middle nodes are now part of
+  the pseudo-resistor's equation, and the model is within 0.003 dB of the chain at tt, ss_cold
+  and ss_hot.
 - A mismatch run took 12.5 minutes. Reading 500 device figures by print cost 1.2 s a row in a
   deck of nine pixels, against 0.9 s for its operating point, and every row needed its own
   operating point on the shared line. The figures are now kept with save and written as one raw

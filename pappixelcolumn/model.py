@@ -22,40 +22,61 @@ class BlockError(ValueError):
 # (minus the off-diagonal entry of the capacitance matrix), and c_a is the
 # whole capacitance on node a, its couplings included.
 @numba.njit(cache=True)
-def input_divider(c_in, c_x, c_xy, g_pr, feedback, a1, freq):
-    """X against E: Cin into INV1's input, Cgd and the pseudo-resistor seen through INV1's gain a1.
+def pseudo_resistor(g_a, g_b, c_am, c_ma, c_mb, c_bm, c_m, freq):
+    """What a pseudo-resistor sets at its ends a and b, with its middle node m eliminated.
 
-    feedback is the charge per volt on X that the later nodes put there,
-    relative to X (wiring from Z, OUT and AA times their gains from X).
+    g_a and g_b are the channels of its two devices. The current leaving a is
+    y_aa va - y_ab vb and the current leaving b is y_bb vb - y_ba va. The
+    middle node's junctions face the wells on b, so it follows b, and its
+    wiring to a acts there through the gain from a to b.
     """
     s = 1j * TWO_PI * freq
-    return s * c_in / (s * c_x + g_pr - (s * c_xy + g_pr) * a1 - s * feedback)
+    from_a = g_a + s * c_ma
+    from_b = g_b + s * c_mb
+    total = g_a + g_b + s * c_m
+    to_a = g_a + s * c_am
+    to_b = g_b + s * c_bm
+    return g_a - to_a * from_a / total, to_a * from_b / total, g_b - to_b * from_b / total, to_b * from_a / total
 
 
 @numba.njit(cache=True)
-def inverter_gain(gm, gds, g_pr, c_y, c_yx, load, freq):
+def input_divider(c_in, c_x, c_xy, pr_xx, pr_xy, feedback, a1, freq):
+    """X against E: Cin into INV1's input, Cgd and the pseudo-resistor seen through INV1's gain a1.
+
+    pr_xx and pr_xy are the pseudo-resistor's admittances at X. feedback is
+    the charge per volt on X that the later nodes put there, relative to X
+    (wiring from Z, OUT and AA times their gains from X).
+    """
+    s = 1j * TWO_PI * freq
+    return s * c_in / (s * c_x + pr_xx - (s * c_xy + pr_xy) * a1 - s * feedback)
+
+
+@numba.njit(cache=True)
+def inverter_gain(gm, gds, c_y, c_yx, pr_yy, pr_yx, load, freq):
     """Y against X: INV1's NMOS and PMOS together against their own gds and the pseudo-resistor.
 
     c_yx carries the gate-to-drain feed-forward; load is the current per volt
     of Y that C2 and the wiring return from Z and OUT, relative to Y.
     """
     s = 1j * TWO_PI * freq
-    return (s * c_yx + g_pr - gm) / (gds + g_pr + s * c_y - load)
+    return (s * c_yx + pr_yx - gm) / (gds + pr_yy + s * c_y - load)
 
 
 @numba.njit(cache=True)
-def charge_amplifier(gm, gds, g_pr, c_z, c_zy, c_zout, c_zaa, c_out, c_outz, c_outy, c_outaa, a_aa, freq):
+def charge_amplifier(gm, gds, c_z, c_zy, c_zout, c_zaa, c_out, c_outz, c_outy, c_outaa,
+                     pr_zz, pr_zout, pr_outout, pr_outz, a_aa, freq):
     """OUT against Y, and Z against Y: -C2/CF reduced by INV2's finite loop gain.
 
     The wiring from AA into Z acts as feedback through the anti-alias
-    follower's gain a_aa, so it adds to CF there.
+    follower's gain a_aa, so it adds to CF there. pr_* are the
+    pseudo-resistor's admittances at Z and OUT.
     """
     s = 1j * TWO_PI * freq
-    y_zz = s * c_z + g_pr
+    y_zz = s * c_z + pr_zz
     y_zy = s * c_zy
-    y_zout = s * (c_zout + c_zaa * a_aa) + g_pr
-    y_outout = gds + g_pr + s * (c_out - c_outaa * a_aa)
-    y_outz = s * c_outz + g_pr
+    y_zout = s * (c_zout + c_zaa * a_aa) + pr_zout
+    y_outout = gds + pr_outout + s * (c_out - c_outaa * a_aa)
+    y_outz = s * c_outz + pr_outz
     y_outy = s * c_outy
 
     ideal = -y_zy / y_zout
@@ -106,7 +127,13 @@ class PixelBlocks:
     c_xz: float
     c_xout: float
     c_xaa: float
-    g_pr1: float  # pseudo-resistor from X to Y
+    g_pr1x: float  # pseudo-resistor from X to Y, channel of the device at X
+    g_pr1y: float
+    c_xm1: float  # its middle node m1
+    c_m1x: float
+    c_m1y: float
+    c_ym1: float
+    c_m1: float
     gm1: float  # INV1, NMOS plus PMOS
     gds1: float
     c_y: float
@@ -116,7 +143,13 @@ class PixelBlocks:
     c_yaa: float
     gm2: float  # INV2, NMOS plus PMOS
     gds2: float
-    g_pr2: float  # pseudo-resistor from Z to OUT
+    g_pr2z: float  # pseudo-resistor from Z to OUT, channel of the device at Z
+    g_pr2out: float
+    c_zm2: float  # its middle node m2
+    c_m2z: float
+    c_m2out: float
+    c_outm2: float
+    c_m2: float
     c_z: float
     c_zy: float
     c_zout: float  # CF and its wiring
@@ -151,9 +184,9 @@ NAMES = [item.name for item in fields(PixelBlocks)]
 INDEX = {name: index for index, name in enumerate(NAMES)}
 POSITIVE = {
     "vddp", "c_in", "c_x", "gm1", "gds1", "c_y", "c_yz", "gm2", "gds2", "c_z", "c_zy", "c_zout", "c_out",
-    "gm_aa", "c_aa", "gm_row", "gmb_row", "gds_row", "g_switch", "g_col", "buffer_slope",
+    "gm_aa", "c_aa", "gm_row", "gmb_row", "gds_row", "g_switch", "g_col", "buffer_slope", "c_m1", "c_m2",
 }
-NOT_NEGATIVE = {"g_pr1", "g_pr2", "gds_aa", "g_aa_load", "gm_switch"}
+NOT_NEGATIVE = {"g_pr1x", "g_pr1y", "g_pr2z", "g_pr2out", "gds_aa", "g_aa_load", "gm_switch"}
 
 
 def checked(values):
@@ -182,9 +215,10 @@ def as_array(blocks):
 
 
 # GAIN
-(VDDP, C_IN, C_X, C_XY, C_XZ, C_XOUT, C_XAA, G_PR1, GM1, GDS1, C_Y, C_YX, C_YZ, C_YOUT, C_YAA, GM2, GDS2,
- G_PR2, C_Z, C_ZY, C_ZOUT, C_ZAA, C_OUT, C_OUTZ, C_OUTY, C_OUTAA, GM_AA, GDS_AA, G_AA_LOAD, C_AA, C_AAOUT,
- C_AAS, GM_ROW, GMB_ROW, GDS_ROW, G_SWITCH, GM_SWITCH, G_COL, BUFFER_SLOPE) = range(39)
+(VDDP, C_IN, C_X, C_XY, C_XZ, C_XOUT, C_XAA, G_PR1X, G_PR1Y, C_XM1, C_M1X, C_M1Y, C_YM1, C_M1, GM1, GDS1,
+ C_Y, C_YX, C_YZ, C_YOUT, C_YAA, GM2, GDS2, G_PR2Z, G_PR2OUT, C_ZM2, C_M2Z, C_M2OUT, C_OUTM2, C_M2, C_Z, C_ZY,
+ C_ZOUT, C_ZAA, C_OUT, C_OUTZ, C_OUTY, C_OUTAA, GM_AA, GDS_AA, G_AA_LOAD, C_AA, C_AAOUT, C_AAS, GM_ROW,
+ GMB_ROW, GDS_ROW, G_SWITCH, GM_SWITCH, G_COL, BUFFER_SLOPE) = range(51)
 
 
 @numba.njit(cache=True)
@@ -193,14 +227,18 @@ def stage_gains(p, freq):
     s = 1j * TWO_PI * freq
     a_row = row_follower(p[GM_ROW], p[GMB_ROW], p[GDS_ROW], p[G_SWITCH], p[GM_SWITCH], p[G_COL])
     a_aa = anti_alias_follower(p[GM_AA], p[GDS_AA], p[G_AA_LOAD], p[C_AA], p[C_AAOUT], p[C_AAS], a_row, freq)
+    pr_zz, pr_zout, pr_outout, pr_outz = pseudo_resistor(
+        p[G_PR2Z], p[G_PR2OUT], p[C_ZM2], p[C_M2Z], p[C_M2OUT], p[C_OUTM2], p[C_M2], freq)
     g2, z_ratio = charge_amplifier(
-        p[GM2], p[GDS2], p[G_PR2], p[C_Z], p[C_ZY], p[C_ZOUT], p[C_ZAA],
-        p[C_OUT], p[C_OUTZ], p[C_OUTY], p[C_OUTAA], a_aa, freq,
+        p[GM2], p[GDS2], p[C_Z], p[C_ZY], p[C_ZOUT], p[C_ZAA], p[C_OUT], p[C_OUTZ], p[C_OUTY], p[C_OUTAA],
+        pr_zz, pr_zout, pr_outout, pr_outz, a_aa, freq,
     )
+    pr_xx, pr_xy, pr_yy, pr_yx = pseudo_resistor(
+        p[G_PR1X], p[G_PR1Y], p[C_XM1], p[C_M1X], p[C_M1Y], p[C_YM1], p[C_M1], freq)
     load = s * (p[C_YZ] * z_ratio + p[C_YOUT] * g2 + p[C_YAA] * g2 * a_aa)
-    a1 = inverter_gain(p[GM1], p[GDS1], p[G_PR1], p[C_Y], p[C_YX], load, freq)
+    a1 = inverter_gain(p[GM1], p[GDS1], p[C_Y], p[C_YX], pr_yy, pr_yx, load, freq)
     feedback = (p[C_XZ] * z_ratio + p[C_XOUT] * g2 + p[C_XAA] * g2 * a_aa) * a1
-    divider = input_divider(p[C_IN], p[C_X], p[C_XY], p[G_PR1], feedback, a1, freq)
+    divider = input_divider(p[C_IN], p[C_X], p[C_XY], pr_xx, pr_xy, feedback, a1, freq)
     result = np.empty(6, dtype=np.complex128)
     result[0] = divider
     result[1] = a1

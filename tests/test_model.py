@@ -22,42 +22,42 @@ W = 2 * math.pi * F
 
 # STAGES
 def test_input_divider_is_cin_over_the_whole_input_capacitance():
-    assert abs(model.input_divider(1e-12, 1.25e-12, 0.0, 0.0, 0.0, -100.0, F)) == pytest.approx(0.8, rel=1e-9)
+    assert abs(model.input_divider(1e-12, 1.25e-12, 0.0, 0.0, 0.0, 0.0, -100.0, F)) == pytest.approx(0.8, rel=1e-9)
 
 
 def test_miller_part_grows_with_an_inverting_gain_only():
-    inverting = abs(model.input_divider(1e-12, 1.2e-12, 1e-15, 0.0, 0.0, -99.0, F))
-    following = abs(model.input_divider(1e-12, 1.2e-12, 1e-15, 0.0, 0.0, 99.0, F))
+    inverting = abs(model.input_divider(1e-12, 1.2e-12, 1e-15, 0.0, 0.0, 0.0, -99.0, F))
+    following = abs(model.input_divider(1e-12, 1.2e-12, 1e-15, 0.0, 0.0, 0.0, 99.0, F))
     assert inverting == pytest.approx(1 / (1.2 + 0.099), rel=1e-9)
     assert following == pytest.approx(1 / (1.2 - 0.099), rel=1e-9)
 
 
 def test_feedback_into_x_takes_charge_off_the_input():
     # 2 fF from a node that moves 100 times X in phase removes 198 fF
-    divider = model.input_divider(1e-12, 1.2e-12, 0.0, 0.0, 2e-15 * 100, 1.0, F)
+    divider = model.input_divider(1e-12, 1.2e-12, 0.0, 0.0, 0.0, 2e-15 * 100, 1.0, F)
     assert abs(divider) == pytest.approx(1 / (1.2 - 0.2), rel=1e-9)
 
 
 def test_inverter_gain_is_minus_gm_over_gds():
-    gain = model.inverter_gain(2e-6, 2e-8, 0.0, 0.0, 0.0, 0.0, F)
+    gain = model.inverter_gain(2e-6, 2e-8, 0.0, 0.0, 0.0, 0.0, 0.0, F)
     assert gain.real == pytest.approx(-100.0, rel=1e-9)
     assert abs(gain.imag) < 1e-9
 
 
 def test_inverter_pole_of_its_load():
-    gain = model.inverter_gain(2e-6, 2e-8, 0.0, 2e-8 / W, 0.0, 0.0, F)
+    gain = model.inverter_gain(2e-6, 2e-8, 2e-8 / W, 0.0, 0.0, 0.0, 0.0, F)
     assert abs(gain) == pytest.approx(100 / math.sqrt(2), rel=1e-9)
     assert math.degrees(cmath.phase(gain)) == pytest.approx(135.0, abs=1e-6)
 
 
 def test_inverter_load_returned_from_z():
     # a load of 1 nS against 20 nS of gds
-    gain = model.inverter_gain(2e-6, 2e-8, 0.0, 0.0, 0.0, -1e-9, F)
+    gain = model.inverter_gain(2e-6, 2e-8, 0.0, 0.0, 0.0, 0.0, -1e-9, F)
     assert abs(gain) == pytest.approx(2e-6 / 2.1e-8, rel=1e-9)
 
 
 def charge_amplifier(gm=1.0, gds=1e-8, c_zaa=0.0, a_aa=0.0):
-    return model.charge_amplifier(gm, gds, 0.0, 50e-15, 40e-15, 10e-15, c_zaa, 0.0, 0.0, 0.0, 0.0, a_aa, F)
+    return model.charge_amplifier(gm, gds, 50e-15, 40e-15, 10e-15, c_zaa, 0.0, 0.0, 0.0, 0.0, 0, 0, 0, 0, a_aa, F)
 
 
 def test_charge_amplifier_is_minus_c2_over_cf():
@@ -76,6 +76,26 @@ def test_charge_amplifier_finite_loop_gain():
 def test_anti_alias_wiring_into_z_adds_to_cf():
     gain, _ = charge_amplifier(c_zaa=2e-15, a_aa=0.5)
     assert gain.real == pytest.approx(-40 / 11, rel=1e-6)
+
+
+def test_pseudo_resistor_without_capacitance_is_two_channels_in_series():
+    admittances = model.pseudo_resistor(1e-12, 3e-12, 0.0, 0.0, 0.0, 0.0, 0.0, F)
+    assert admittances == pytest.approx([0.75e-12] * 4, rel=1e-9)
+
+
+def test_pseudo_resistor_middle_node_follows_its_well():
+    # 0.1 fF from a to m and 0.9 fF from m to b in series give 0.09 fF across
+    y_aa, y_ab, y_bb, y_ba = model.pseudo_resistor(0.0, 0.0, 0.1e-15, 0.1e-15, 0.9e-15, 0.9e-15, 1e-15, F)
+    assert y_ab == pytest.approx(1j * W * 0.09e-15, rel=1e-9) and y_ba == pytest.approx(y_ab, rel=1e-9)
+    assert y_aa == pytest.approx(-1j * W * 0.01e-15, rel=1e-9)
+    assert y_bb == pytest.approx(-1j * W * 0.81e-15, rel=1e-9)
+
+
+def test_miller_of_the_middle_node_at_x():
+    # wiring to the middle node that follows Y at -100 times X: 0.1 fF takes 9 fF off the input
+    _, y_xy, _, _ = model.pseudo_resistor(0.0, 0.0, 0.1e-15, 0.1e-15, 0.9e-15, 0.9e-15, 1e-15, F)
+    with_middle = abs(model.input_divider(1e-12, 1.2e-12, 0.0, 0.0, y_xy, 0.0, -100.0, F))
+    assert with_middle == pytest.approx(1 / (1.2 + 0.09e-3 * 100), rel=1e-9)
 
 
 def test_anti_alias_pole():
@@ -112,7 +132,7 @@ def synthetic(**changes):
     values.update(
         vddp=0.84, c_in=1e-12, c_x=1.25e-12, gm1=2e-6, gds1=2e-8, c_y=1e-21, c_yz=1e-21,
         gm2=1.0, gds2=1e-9, c_z=50e-15, c_zy=40e-15, c_zout=10e-15, c_out=1e-21,
-        gm_aa=9e-6, gds_aa=1e-6, c_aa=1e-21, gm_row=100e-6, gmb_row=20e-6, gds_row=1e-15,
+        gm_aa=9e-6, gds_aa=1e-6, c_aa=1e-21, gm_row=100e-6, gmb_row=20e-6, gds_row=1e-15, c_m1=1e-18, c_m2=1e-18,
         g_switch=1.0, g_col=1e-15, buffer_slope=0.999,
     )
     values.update(changes)
