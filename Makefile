@@ -14,7 +14,7 @@ DRIVER_CELLS := buf_2 inv_2
 LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist rtl layout extract plot-layout sim test signoff clean
+.PHONY: all netlist rtl layout extract plot-layout array-yield sim test signoff clean
 all: netlist rtl layout extract
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
@@ -70,6 +70,14 @@ rtl: build/rtl/seq.vvp
 build/rtl/seq.vvp: rtl/seq.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
+
+# ARRAY YIELD
+# The model's block figures at ss_cold over 30 mismatch samples, then the
+# model drawn for 20,000 pixels and trimmed column by column. Outside CI.
+JOBS ?= 4
+array-yield: all
+	signoff sim signoff/column.toml model --corner ss_cold --samples 30 -j $(JOBS) --out build/yield
+	$(PYTHON) benches/array_yield.py build/yield
 
 # SIGN-OFF
 # Every configuration in signoff/ is run whole; the limits files are included by them.

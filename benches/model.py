@@ -10,7 +10,7 @@ from common import PRODUCTION_TEMP, PRODUCTION_VDD, ROOT, ROWS, code_bits, corne
 from pappixelcolumn.trim import TARGET_DB
 
 sys.path.insert(0, str(ROOT))
-from pappixelcolumn import model  # noqa: E402
+from pappixelcolumn import measure, model  # noqa: E402
 
 import chain  # noqa: E402
 
@@ -23,6 +23,7 @@ SAMPLE_FIGURES = ["gm1", "gds1", "gm2", "gds2", "c_x", "c_zout", "gm_aa", "gm_ro
 # ngspice writes its notes to stderr unbuffered, which can split a printed line
 # in the log, so the figures go to a file of their own.
 FIGURES = "figures.txt"
+BUFFER_STEP_V = 0.01
 
 
 class NetlistError(ValueError):
@@ -396,6 +397,33 @@ def load_deck(where, condition, supplies, codes):
     return "\n".join(lines + [".end", ""])
 
 
+def buffer_deck(where, supplies):
+    """DC sweep of the column buffer's input over the whole supply, at the corner."""
+    vsup = supply_voltage(where, "corner")
+    lines = deck_start(where, "corner", "column buffer range")
+    lines += [
+        f".include {ROOT}/build/netlist/colbuf.spice",
+        "vsup vdd 0 {vsup}",
+        f"vnb nb 0 {supplies['nb']:.10g}",
+        "vin bufin 0 0",
+        "xbuf bufin colb nb vdd 0 colbuf",
+        ".control",
+        f"dc vin 0 {vsup:g} {BUFFER_STEP_V:g}",
+        "wrdata buffer.txt v(colb)",
+        ".endc",
+    ]
+    return "\n".join(lines + [".end", ""])
+
+
+def buffer_range(where, supplies):
+    """Input range of the column buffer where its slope is within 1 % of one (V)."""
+    folder = where.folder / "model" / "buffer"
+    ngspice.run(buffer_deck(where, supplies), folder, "buffer")
+    sweep = measure.read_wrdata(folder / "buffer.txt", ["colb"])
+    low, high = measure.unity_range(sweep["scale"], sweep["colb"])
+    return {"buffer_low_v": low, "buffer_high_v": high}
+
+
 def noise_deck(where, supplies):
     """Noise of the pixel blocks at COLB with row 0 selected, and the transfers of the supply lines."""
     lines = pixel_lines(where, "corner", supplies, [0], signal=True, solver="")  # KLU breaks .noise
@@ -657,8 +685,11 @@ def main():
         # Mismatch: every row and code at both conditions, for a yield of the
         # array, and the model's own trim in place of the transistor chain.
         codes = list(range(model.CODES))
-        table, _, _ = simulate_blocks(where, pixel, roles, model.CONDITIONS, codes, list(ROWS))
-        model.dump(where.folder / "blocks.json", where.name, where.sample, table)
+        table, supplies, _ = simulate_blocks(where, pixel, roles, model.CONDITIONS, codes, list(ROWS))
+        column = buffer_range(where, supplies[codes[len(codes) // 2]])
+        model.dump(where.folder / "blocks.json", where.name, where.sample, table, column)
+        for name, value in column.items():
+            report(name, value)
         medians = {code: float(np.median([model.gain_db(table["production", row, code]) for row in ROWS]))
                    for code in codes}
         code = min(codes, key=lambda item: (abs(medians[item] - TARGET_DB), item))

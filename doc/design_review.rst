@@ -71,8 +71,9 @@ Plan review
        scamp swing.
      - medium
      - Mismatch budget of 5 mV sigma on COLB - REFL.
-     - chain prints each row's offset (offset_mv); the mismatch run and the model's yield are not
-       yet covered
+     - chain prints each row's offset (offset_mv) and holds its sigma over 30 samples at ss_cold
+       (offset_sigma); the model's full-array yield (make array-yield) judges gain and COL range,
+       not the scamp swing
    * - DR8
      - A 3 nA follower needs 1.65 pF of Clp, which does not fit a 25 um pixel.
      - medium

@@ -314,19 +314,25 @@ def input_noise_rms(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=
 
 # BLOCK FIGURES FILE
 # A JSON object: format (FORMAT), corner, sample (null without mismatch),
-# units (name: unit) and records, a list of flat objects with condition,
-# row, code and every name of PixelBlocks.
+# units (name: unit), records, a list of flat objects with condition, row,
+# code and every name of PixelBlocks, and column, an object holding the
+# column's own figures (COLUMN_NAMES, at the corner) where they were taken.
 UNITS = {name: ("V" if name == "vddp" or name.endswith("_v") else "F" if name.startswith("c_") else
                 "" if name == "buffer_slope" else "S") for name in NAMES}
 
 
-def dump(path, corner, sample, table):
+COLUMN_NAMES = ("buffer_low_v", "buffer_high_v")  # column buffer's input range, slope within 1 % of one
+
+
+def dump(path, corner, sample, table, column=None):
     """Write block figures; table maps (condition, row, code) to PixelBlocks."""
     records = [
         dict(condition=condition, row=row, code=code, **asdict(blocks))
         for (condition, row, code), blocks in sorted(table.items())
     ]
     document = dict(format=FORMAT, corner=corner, sample=sample, units=UNITS, records=records)
+    if column is not None:
+        document["column"] = dict(column)
     with open(path, "w") as handle:
         json.dump(document, handle, indent=1)
 
@@ -357,3 +363,24 @@ def load(path):
             raise BlockError(f"{path}: record {key!r} appears twice")
         table[key] = checked(figures)
     return table
+
+
+def load_column(path):
+    """The column's own figures from a block figures file, as {name: value}."""
+    try:
+        with open(path) as handle:
+            document = json.load(handle)
+    except (OSError, ValueError) as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    column = document.get("column") if isinstance(document, dict) else None
+    if not isinstance(column, dict) or sorted(column) != sorted(COLUMN_NAMES):
+        raise BlockError(f"{path} holds no column figures {list(COLUMN_NAMES)}")
+    values = {}
+    for name in COLUMN_NAMES:
+        value = column[name]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise BlockError(f"{path}: column figure {name} is not a finite number: {value!r}")
+        values[name] = float(value)
+    if not values["buffer_low_v"] < values["buffer_high_v"]:
+        raise BlockError(f"{path}: the buffer's range is empty")
+    return values
