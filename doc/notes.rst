@@ -572,14 +572,66 @@ follower and the buffer. Without mismatch the rows' followers are one circuit, a
 operating points of the whole column would cost about 75 s a corner.
 
 Under mismatch (SIGNOFF_SEED set) the testbench skips the chain. It runs every row and code at
-both conditions, picks its own trim code from the median of the production gains, prints the
-block figures that it used, and writes them to blocks.json. The file is one JSON object with
-format (``pappixelcolumn block figures 1``), corner, sample, units (name to unit) and records, a
-list of flat objects that hold condition (production or corner), row, code and every field of
-PixelBlocks in S, F and V. ``model.load`` reads it back and refuses a missing, doubled,
-non-numeric or non-finite figure. This mode has run once, outside signoff, on the tt models with
-mismatch switched on (seed 3), in about 2 CPU-minutes. The array yield that reads these files is
-not written.
+both conditions, sweeps a column buffer's input at the corner for its input range (slope within
+1 % of one), picks its own trim code from the median of the production gains, prints the block
+figures that it used, and writes them to blocks.json. The file is one JSON object with format
+(``pappixelcolumn block figures 1``), corner, sample, units (name to unit), records, a list of
+flat objects that hold condition (production or corner), row, code and every field of
+PixelBlocks in S, F and V, and column, which holds buffer_low_v and buffer_high_v.
+``model.load`` and ``model.load_column`` read it back and refuse a missing, doubled,
+non-numeric or non-finite figure.
+
+Full-array yield
+~~~~~~~~~~~~~~~~
+
+``make array-yield`` runs the model testbench at ss_cold over the 30 fixed-seed mismatch samples
+of the sign-off (``signoff sim signoff/column.toml model --corner ss_cold --samples 30``) and then
+benches/array_yield.py on their block figures. The spread is split in two. A column deviation is
+a sample's mean over its eight rows less the mean over the samples, and carries the regulator,
+the buffer, the reference pixel and what the rows share. A pixel deviation is a row less its own
+sample's mean. Each drawn column sums the 30 column deviations and each drawn pixel the 240 pixel
+deviations, weighted by standard normal numbers, so every figure, code and condition of a draw
+keeps the covariance of the samples. The draw is Gaussian, so its tails are the samples'
+covariance extended, not simulated. The model (numba) then gives every drawn pixel's gain at
+every code at 27 C and 1.8 V and at ss_cold, the production search trims each column on the
+median of its eight rows, and each pixel is judged at its column's code: gain within 37 to 47
+dB, and COL inside the buffer's input range less the in-band full scale (32 mV) at each end.
+
+Results of one run of ``make array-yield`` (model, on the block figures of the extracted pixel,
+seed 1, 30 samples, about 70 CPU-minutes for the samples and a few seconds for the draw):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - pixels drawn (2500 columns of eight)
+     - 20,000
+   * - share within 37 to 47 dB
+     - 1.000
+   * - share with COL inside the buffer's range
+     - 1.000
+   * - columns with every pixel inside both
+     - 1.000
+   * - lowest and highest gain at ss_cold
+     - 41.25 and 41.78 dB
+   * - columns trimmed to code 9 and 10
+     - 87 and 2413
+
+In the 30 samples themselves the model's gain at ss_cold spread from 41.36 to 41.71 dB (sigma
+0.06 dB), its COLB - REFL offset had a sigma of 4.56 mV (the chain's offset_sigma row reads 4.73
+mV), and the buffer's upper limit ran from 1.09 to 1.32 V against COL near 0.39 V. The gain
+window and the COL range are far from binding at ss_cold, and the yield holds no pixel outside
+either. The scamp's output swing is not judged here.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The circuit fault inv1_length_halved (signoff/column.toml) halves both of INV1's channel lengths
+in the schematic and in the layout. On a patched copy the model testbench at tt read the model at
+37.239 dB and the chain at 37.244 to 37.246 dB (code 15, the top of the range), against 42.020 dB
+at code 9 without the fault. The model's INV1 stage fell from 38.35 to 32.75 dB, because it takes
+INV1's gm and gds from the extracted pixel's operating point, and gain_1k fails.
 
 Failures met while building the model:
 

@@ -144,12 +144,37 @@ drawn; the figures are in the design notes.
 
 The rows that are not met yet, and every part not built yet, are listed in signoff/pending.
 
+## Model
+
+pappixelcolumn/model.py gives the gain from the pixel input to COLB as the product of its stages
+(the Cin divider with INV1's input capacitance, INV1, the C2/CF stage, the anti-alias follower
+and its pole, the row follower, the column buffer), the offset of COLB - REFL and the
+input-referred noise. Its parameters come from block simulations at each corner on the extracted
+pixel: the regulator, bias and pseudo-resistor bias blocks, the pixel's device operating points
+and capacitance matrix, and the column line and buffer. The model testbench (signoff/column.toml,
+model) compares it with the transistor chain at the chain's own trim code. The design notes
+(Model) give its equations.
+
+| figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
+|---|---|---|---|---|---|---|
+| model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.001 | 0.003 | 0.001 | 0.023 | model |
+| input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.54 | 12.06 | 9.26 | 8.60 | model |
+
+The figures from the model alone are the noise by source (INV1 7.07, VDDP 4.76, INV2 to the
+buffer 0.46, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
+yield. `make array-yield` draws 20,000 pixels from the model's block figures over the 30 mismatch
+samples at ss_cold, trims each column of eight as production does, and judges each pixel at its
+column's code. In one run (seed 1) every pixel was within 37 to 47 dB (41.25 to 41.78 dB) with COL
+inside the buffer's input range. The gain figures in the model row are from one run of the model
+testbench at each corner on the extracted pixel; the design notes name the runs.
+
 ## Using it
 
     make layout       # the pixel and the strip in Magic, into build/layout; prints the pixel's size
     make sim          # the whole column at typical, with its figures
     make test         # what CI runs: unit tests, then signoff on every configuration
     make plot-layout  # doc/strip.png from the drawn strip
+    make array-yield  # the model's full-array yield at ss_cold, from 30 mismatch samples (about 70 CPU-minutes)
 
 On 8 cores `make test` took 30 minutes and 176 CPU-minutes in the run above (two earlier runs of
 nearly the same testbenches took 160 and 204 CPU-minutes); .ci/run prints both.
