@@ -14,7 +14,7 @@ DRIVER_CELLS := buf_2 inv_2
 LEAVES := $(wildcard xschem/*.sch)
 LEAF_NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(LEAVES))
 
-.PHONY: all netlist rtl layout extract plot-layout sim test signoff clean
+.PHONY: all netlist rtl layout extract plot-layout sim test signoff clean tone-trim tone-step tone-5k
 all: netlist rtl layout extract
 
 netlist: $(foreach b,$(BLOCKS),build/netlist/$(b).spice)
@@ -77,6 +77,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 sim: all
 	signoff sim signoff/column.toml column --corner tt
+
+# PRODUCTION TONE MEASUREMENT
+# Recorded runs at typical on the extracted pixel, outside CI; each prints its
+# figures and its verdict. Runs go to build/tone.
+tone-trim tone-step tone-5k: all
+	$(PYTHON) benches/tone.py $(patsubst tone-%,%,$@)
 
 test: all
 	$(PYTHON) -m pytest -q tests

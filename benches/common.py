@@ -251,7 +251,7 @@ def static_column(code, stimulus, gain_code=2):
 
 
 # PRODUCTION TRIM
-def production_gain(where, code, offsets=None):
+def production_gain(where, code, offsets=None, frequency=1000.0):
     """Median over the rows of the 1 kHz gain, STIM driven, at 27 C and 1.8 V.
 
     One operating point serves all rows: each row's gain is its pixel's own gain
@@ -261,6 +261,7 @@ def production_gain(where, code, offsets=None):
     slower. The chain's measurement at the corner takes every row on its own.
 
     offsets, a dict, receives COLB - REFL (V) with row 0 selected under the code.
+    Another frequency reads the same chain there instead of at 1 kHz.
     """
     aa = {row: row_net(where, row, "aa") for row in ROWS}
     control = [
@@ -268,7 +269,7 @@ def production_gain(where, code, offsets=None):
         "op",
         "let offset = v(xcol.colb) - v(xcol.refl)",
         "echo RESULT colb_refl $&offset",
-        "ac lin 1 1000 1000",
+        f"ac lin 1 {frequency:g} {frequency:g}",
         f"let tail = abs(v(xcol.colb)/v({aa[0]}))",
     ]
     for row in ROWS:
@@ -279,7 +280,8 @@ def production_gain(where, code, offsets=None):
     control.append(".endc")
     lines = preamble(where, production=True) + static_column(code, stimulus=True)
     deck = "\n".join(["* production trim measurement"] + lines + control + [".end", ""])
-    output = ngspice.run(deck, where.folder / "trim", f"code{code}")
+    name = f"code{code}" if frequency == 1000.0 else f"code{code}_{frequency:g}hz"
+    output = ngspice.run(deck, where.folder / "trim", name)
     found = ngspice.results(output, ["gain", "colb_refl"])
     gains = found["gain"]
     if len(gains) != len(ROWS):
@@ -308,13 +310,27 @@ def edge_time(edge):
     return CLOCK_PERIOD / 2 + edge * CLOCK_PERIOD
 
 
-def whole_column(where, code, gain_code, electrode_sources, ramp=None, gain_changes=()):
+def pin_source(name, level, changes):
+    """A pin held at level (0 or 1) that moves at each (time, level) of changes."""
+    if not changes:
+        return f"{name} {{vsup*{level}}}"
+    points = [(0.0, level)]
+    for time, changed in changes:
+        points += [(time, points[-1][1]), (time + 2e-9, changed)]
+    wave = " ".join(f"{time:.9e} {{vsup*{value}}}" for time, value in points)
+    return f"{name} pwl({wave})"
+
+
+def whole_column(where, code, gain_code, electrode_sources, ramp=None, gain_changes=(), trim_changes=(),
+                 stimulus=None):
     """The macro with its sequencer, fed as on the tester.
 
     electrode_sources holds one source line for each bath node. With ramp (a
     time), the supplies rise from zero over that time and RST_N follows at 90 %.
-    gain_changes holds (time, code) pairs at which the gain pins move on from
-    gain_code. The deck is run with ngspice.run(..., inputs=[SEQUENCER]).
+    gain_changes and trim_changes hold (time, code) pairs at which the gain or
+    trim pins move on from gain_code or code. With stimulus (a source value such
+    as sin(0 1e-4 1k)), STIM carries it and STIM_EN is set from the start. The
+    deck is run with ngspice.run(..., inputs=[SEQUENCER]).
     """
     bits = code_bits(code)
     if ramp is None:
@@ -333,9 +349,9 @@ def whole_column(where, code, gain_code, electrode_sources, ramp=None, gain_chan
         "rbias ibias 0 100meg",
         "vref vref_s 0 0.6",
         "rref vref_s vref 1k",
-        "vstim stim_s 0 0",
+        f"vstim stim_s 0 {stimulus or 0}",
         "rstim stim_s stim 50",
-        "vstimen stim_en_s 0 0",
+        f"vstimen stim_en_s 0 {'{vsup}' if stimulus else 0}",
         "rstimen stim_en_s stim_en 50",
         f"vclk clk_s 0 pulse(0 {{vsup}} {half:.6e} 2n 2n {half - 2e-9:.6e} {CLOCK_PERIOD:.6e})",
         "rclk clk_s clk 50",
@@ -343,15 +359,12 @@ def whole_column(where, code, gain_code, electrode_sources, ramp=None, gain_chan
         "rrst rst_s rst_n 50",
     ]
     for bit, value in zip((3, 2, 1, 0), bits):
-        lines += [f"vtrim{bit} trim{bit}_s 0 {{vsup*{value}}}", f"rtrim{bit} trim{bit}_s trim{bit} 50"]
+        changes = [(time, code_bits(changed)[3 - bit]) for time, changed in trim_changes]
+        lines += [pin_source(f"vtrim{bit} trim{bit}_s 0", value, changes), f"rtrim{bit} trim{bit}_s trim{bit} 50"]
     for bit in (1, 0):
+        changes = [(time, (changed >> bit) & 1) for time, changed in gain_changes]
         level = (gain_code >> bit) & 1
-        points = [(0.0, level)]
-        for time, changed in gain_changes:
-            points += [(time, points[-1][1]), (time + 2e-9, (changed >> bit) & 1)]
-        wave = " ".join(f"{time:.9e} {{vsup*{value}}}" for time, value in points)
-        source = f"pwl({wave})" if gain_changes else f"{{vsup*{level}}}"
-        lines += [f"vgain{bit} gain{bit}_s 0 {source}", f"rgain{bit} gain{bit}_s gain{bit} 50"]
+        lines += [pin_source(f"vgain{bit} gain{bit}_s 0", level, changes), f"rgain{bit} gain{bit}_s gain{bit} 50"]
     lines += electrode_sources
     for row in ROWS:
         lines += electrode(row)

@@ -150,6 +150,13 @@ The rows that are not met yet, and every part not built yet, are listed in signo
     make sim          # the whole column at typical, with its figures
     make test         # what CI runs: unit tests, then signoff on every configuration
     make plot-layout  # doc/strip.png from the drawn strip
+    make tone-trim    # trim search on the 1 kHz tone against the .ac search, typical, extracted pixel
+    make tone-step    # TRIM 7 to 8 on the pins without RST_N, tone against the .ac gain at both codes
+    make tone-5k      # 5 kHz tone at the in-band full scale: THD and gain
+
+The three tone targets are recorded runs outside CI, at typical on the extracted pixel, with
+their results in the design notes (Production tone measurement). They run their own
+whole-column transients, up to three at once, into build/tone.
 
 On 8 cores `make test` took 30 minutes and 176 CPU-minutes in the run above (two earlier runs of
 nearly the same testbenches took 160 and 204 CPU-minutes); .ci/run prints both.
