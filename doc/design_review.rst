@@ -64,8 +64,8 @@ Plan review
      - high
      - The sequencer synchronises TRIM and asserts PRST, then FAST, after every change; the
        production measurement waits for them.
-     - the sequencer re-arms PRST on a TRIM change (seen in the Icarus run); the TRIM 7 to 8 tone
-       run is not yet covered
+     - the sequencer re-arms PRST on a TRIM change (seen in the Icarus run); make tone-step, a
+       recorded run outside CI
    * - DR7
      - COLB - REFL mismatch of 10 to 20 mV sigma, times four sigma and a gain of 8, fills the
        scamp swing.
@@ -83,12 +83,12 @@ Plan review
      - high
      - The benches trim on the AC gain at 1 kHz from STIM with SEL held; the tone path is a
        recorded make target.
-     - chain, column; the recorded tone trim is not yet covered
+     - chain, column; make tone-trim, a recorded run outside CI
    * - DR10
      - The nA follower slews at about 2 mV/us, short of a large 5 kHz signal.
      - medium
      - In-band full scale of +-32 mV at COL; the function ladder stays below it.
-     - column (the ladder tops out at 32 mV at COL); the 5 kHz full-scale run is not yet covered
+     - column (the ladder tops out at 32 mV at COL); make tone-5k, a recorded run outside CI
    * - DR11
      - A pseudo-resistor at a 100 Hz corner adds about 8 uV of noise in band.
      - medium
@@ -131,7 +131,8 @@ Second reading
      - high
      - The production measurement sets STIM_EN, the stimulus level and TRIM, then pulses RST_N
        and waits out PRST and FAST before every measurement.
-     - not yet covered: the production tone measurement is not built
+     - the production tone measurement (tests/test_tone.py); make tone-trim, a recorded run
+       outside CI
    * - R2
      - A start-up bench that takes a 1 ms run as final hides a pixel offset that decays with the
        HPF time constant, and reports ready far too early.

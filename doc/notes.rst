@@ -429,3 +429,91 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
   is, which puts about 4.5 % more on each MIM, and the trim takes up the difference.
 - INV2's devices are each drawn as one finger of the schematic's total width. LVS compares W and
   L, and the extraction carries the drawn junctions.
+
+Production tone measurement
+---------------------------
+
+The sign-off benches trim on the .ac gain at 1 kHz, while production reads a 1 kHz tone on STIM
+from the sampled output. Before every measurement the tester sets STIM_EN, the stimulus level
+and TRIM, pulses RST_N and waits 200 us, which covers PRST (one frame), FAST (four slots) and the
+settling after them. The pulse is never left out, because an unchanged TRIM re-arms no reset
+and a stimulus offset can leave the pixels saturated. The tone is then read for 12 frames (1.03 ms) at
+the 18 dB gain code, 125 uV at STIM for the gain, about half of the in-band full scale at COL.
+
+Each ADC sample is OUTP - OUTN held at the falling edge of SMP and labelled by ROW2..0. We fit
+each row's samples by least squares with a cosine and a sine at the tone, an offset and a slope
+for the slow recovery of the high-pass filters. A row's gain is the fitted amplitude divided by
+the stimulus amplitude and by the nominal switched-capacitor gain (2, 4 or 8), and the
+measurement is the median over the eight rows. The measurement stops on a missing or garbled
+record, too few samples for the fit, a sample at the output limit of 1.6 V, a fit residual above
+a tenth of the tone, and a tone more than 90 deg from the stimulus, because the chain is
+non-inverting. For distortion the fit adds the second and third harmonics at their aliases, 1.6
+and 3.4 kHz for a 5 kHz tone, since each row is sampled at 11.6 kHz.
+
+The three make targets below are recorded runs outside CI. Each runs whole-column transients
+with the sequencer at typical (tt, 27 C, 1.8 V, no mismatch), with the extracted pixel (each
+terminal's own junctions, layout/extract.tcl) for all nine pixels and the schematic of the other
+blocks. The .ac figures are the production trim's own measurement on the same netlist and
+models.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+     - run
+   * - trim code, .ac search
+     - 9
+     - make tone-trim
+   * - trim code, tone search (codes read: 8, 12, 10, 9)
+     - 9
+     - make tone-trim
+   * - tone gain at codes 4, 8, 9, 10, 11, 12 (dB)
+     - 41.09, 41.80, 41.98, 42.17, 42.36, 42.53
+     - make tone-trim
+   * - tone less .ac gain at the same codes (dB)
+     - -0.040 to -0.048
+     - make tone-trim
+   * - TRIM 7 from reset: tone, .ac gain (dB)
+     - 41.61, 41.65
+     - make tone-step
+   * - TRIM 8 on the pins without RST_N: tone, .ac gain (dB)
+     - 41.86, 41.84
+     - make tone-step
+   * - PRST after the TRIM change
+     - 86.2 us
+     - make tone-step
+   * - THD at 5 kHz, +-32 mV at COL (median of the rows, worst row)
+     - -26.1 dB (4.97 %), 5.10 %
+     - make tone-5k
+   * - gain at 5 kHz: tone, .ac gain (dB)
+     - 40.28, 40.59
+     - make tone-5k
+   * - 5 kHz tone at full scale against the .ac gain at 1 kHz (limit -3 dB)
+     - -1.75 dB
+     - make tone-5k
+
+- The tone search chose the .ac search's code. At code 9 the tone reads 41.98 dB, just below
+  the 42 dB target, where the .ac gain reads 42.03 dB, so the tone search ended its bisection at
+  code 10 and kept code 9 as the nearer neighbour. The tone reads 0.04 to 0.05 dB below the .ac gain at every
+  code, and its eight rows agree within 0.006 dB at each code read from reset.
+- The tone is referred to STIM and the .ac gain to each electrode node. The STIM switch and the
+  electrode's load take 0.06 to 0.08 dB at 1 kHz (row 0, make tone-step) and 0.19 dB at 5 kHz
+  (make tone-5k), which accounts for part of each difference.
+- On the TRIM change from 7 to 8 the sequencer held PRST for one frame, and the tone read
+  within 0.2 dB of the .ac gain at both codes. After the change the rows spread from 41.83 dB
+  (row 0) to 41.88 dB (row 7) and read 0.07 dB above code 8 from reset, so some of the change's
+  recovery is still in the reading 259 us after it.
+- At 5 kHz and the in-band full scale the distortion is almost all second harmonic, 4.8 to
+  5.1 % in each row against 0.4 to 0.5 % of third (a fit of the same record). There is no
+  limit on it in the specification. The gain at this level is 0.32 dB below the .ac gain at
+  5 kHz, 0.19 dB of it at the STIM switch.
+- A whole-column transient took 17 to 19 CPU-minutes a millisecond in these runs. The tone search reads
+  at most five codes, so make tone-trim starts the codes that the search can ask for next ahead
+  of it, up to three transients at once, and the search reads each code it needs from them. In
+  the recorded run codes 4 and 11 were run ahead and not needed. Code 6 was started when code 4
+  finished before code 8, and was stopped after 5 minutes to free its place for code 9.
+
+The runs took, in CPU time (wall time): make tone-trim 142 minutes (54) for six transients of
+1.30 ms, one stopped transient and the .ac searches, make tone-step 50 minutes (53) for one
+transient of 2.59 ms, and make tone-5k 45 minutes (48) for one transient of 2.33 ms.
