@@ -175,6 +175,17 @@ testbench at each corner on the extracted pixel; the design notes name the runs.
     make test         # what CI runs: unit tests, then signoff on every configuration
     make plot-layout  # doc/strip.png from the drawn strip
     make array-yield  # the model's full-array yield at ss_cold, from 30 mismatch samples (about 70 CPU-minutes)
+    make tone-trim    # trim search on the 1 kHz tone against the .ac search, typical, extracted pixel
+    make tone-step    # TRIM 7 to 8 on the pins without RST_N, tone against the .ac gain at both codes
+    make tone-5k      # 5 kHz tone at the in-band full scale: THD and gain
+
+The three tone targets are recorded runs outside CI, at typical on the extracted pixel, with
+their results in the design notes (Production tone measurement). They run their own
+whole-column transients, up to three at once, into build/tone. In the recorded runs the tone
+search chose code 9, as the .ac search did, and read 0.04 to 0.05 dB below the .ac gain at every
+code. After TRIM moved from 7 to 8 on the pins, with no RST_N pulse, the sequencer re-armed PRST
+and the tone read 41.86 dB against 41.84 dB from .ac. A 5 kHz tone at the in-band full scale gave
+5.0 % THD, almost all second harmonic from the anti-alias follower's slew, with no limit on it.
 
 On 8 cores `make test` took 30 minutes and 176 CPU-minutes in the run above (two earlier runs of
 nearly the same testbenches took 160 and 204 CPU-minutes); .ci/run prints both.
