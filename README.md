@@ -187,8 +187,13 @@ code. After TRIM moved from 7 to 8 on the pins, with no RST_N pulse, the sequenc
 and the tone read 41.86 dB against 41.84 dB from .ac. A 5 kHz tone at the in-band full scale gave
 5.0 % THD, almost all second harmonic from the anti-alias follower's slew, with no limit on it.
 
-On 8 cores `make test` took 30 minutes and 176 CPU-minutes in the run above (two earlier runs of
-nearly the same testbenches took 160 and 204 CPU-minutes); .ci/run prints both.
+On 8 cores `make test` took 67 minutes of wall time and 375 CPU-minutes in the clean run of this
+version (4011 s, 22248 s user and 264 s system CPU; .ci/run prints both). The previous recorded
+run of nearly the same testbenches took 30 minutes and 176 CPU-minutes; the model testbench and
+the INV1 fault add about 20 CPU-minutes here, and every older testbench took about twice as long
+as in that run (the whole column 20 minutes a corner, each mismatch sample of the chain 3
+minutes). This is over the specification's aim of 30 minutes, and on 2 cores the run would take
+about three hours, so the CI time stands on the pending list (ci_time).
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
