@@ -294,8 +294,8 @@ def offset_v(blocks):
 
 
 # NOISE
-def input_noise_rms(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=5000.0):
-    """rms input noise over the band from an output noise density (V/sqrt(Hz)) and the gain."""
+def spectrum(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=5000.0):
+    """Frequency, gain and output noise density (V/sqrt(Hz)) as arrays that cover the band."""
     freq = np.asarray(freq, dtype=float)
     gain_magnitude = np.asarray(gain_magnitude, dtype=float)
     output_density = np.asarray(output_density, dtype=float)
@@ -303,13 +303,122 @@ def input_noise_rms(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=
         raise BlockError("noise: frequency, gain and density must be vectors of one length")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(gain_magnitude)) and np.all(np.isfinite(output_density))):
         raise BlockError("noise: a value is not finite")
-    if np.any(np.diff(freq) <= 0) or freq[0] > low_hz or freq[-1] < high_hz:
+    if np.any(np.diff(freq) <= 0) or freq[0] <= 0 or freq[0] > low_hz or freq[-1] < high_hz:
         raise BlockError("noise: the frequencies must rise and cover the band")
     if np.any(gain_magnitude <= 0) or np.any(output_density < 0):
         raise BlockError("noise: gain must be positive and density not negative")
+    return freq, gain_magnitude, output_density
+
+
+def input_noise_rms(freq, gain_magnitude, output_density, low_hz=300.0, high_hz=5000.0):
+    """rms input noise over the band from an output noise density (V/sqrt(Hz)) and the gain."""
+    freq, gain_magnitude, output_density = spectrum(freq, gain_magnitude, output_density, low_hz, high_hz)
     grid = np.geomspace(low_hz, high_hz, 200)
     density = np.interp(np.log10(grid), np.log10(freq), output_density / gain_magnitude)
     return float(math.sqrt(np.trapezoid(density**2, grid)))
+
+
+# SAMPLED NOISE
+# Each row is sampled once a frame, 16 clock periods a row slot and eight slots.
+CLOCK_HZ = 1.4848e6
+FRAME_HZ = CLOCK_HZ / (16 * ROWS)
+BOLTZMANN = 1.380649e-23
+ALIAS_DROP_DB = 40.0  # aliases are summed up to where the gain is this far below its 1 kHz value
+ADC_ARRAY_F = 2e-12  # ADC sampling array on each of OUTP and OUTN
+SC_GAINS = {"6db": 2.0, "12db": 4.0, "18db": 8.0}  # OUTP - OUTN against COLB - REFL
+
+
+def alias_limit_hz(freq, gain_magnitude, drop_db=ALIAS_DROP_DB, reference_hz=1000.0):
+    """Lowest frequency above reference_hz where the gain has fallen drop_db below its value there."""
+    freq, gain_magnitude, _ = spectrum(freq, gain_magnitude, np.zeros(np.shape(freq)), reference_hz, reference_hz)
+    reference = np.interp(math.log10(reference_hz), np.log10(freq), gain_magnitude)
+    floor = reference * 10.0 ** (-drop_db / 20.0)
+    below = np.flatnonzero((freq > reference_hz) & (gain_magnitude <= floor))
+    if below.size == 0:
+        raise BlockError(f"noise: the spectrum stops at {freq[-1]:.4g} Hz, before the gain has fallen "
+                         f"{drop_db:g} dB below its {reference_hz:g} Hz value")
+    index = below[0]
+    low_freq, high_freq = freq[index - 1], freq[index]
+    above, under = gain_magnitude[index - 1], gain_magnitude[index]
+    if above <= floor:
+        return float(high_freq)
+    share = math.log(above / floor) / math.log(above / under)
+    return float(low_freq * (high_freq / low_freq) ** share)
+
+
+def sampled_density(freq, output_density, fs, limit_hz, at):
+    """S_sampled(f) = sum over k of S(|f + k fs|) at each f of at, with S = output_density^2 (V^2/Hz).
+
+    Every alias up to limit_hz counts, and at must lie within the spectrum and
+    within 0 to fs/2.
+    """
+    at = np.asarray(at, dtype=float)
+    if not (math.isfinite(fs) and fs > 0):
+        raise BlockError(f"noise: the sampling rate is not a positive number: {fs!r}")
+    if at.ndim != 1 or at.size == 0 or not np.all(np.isfinite(at)) or at.max() > fs / 2:
+        raise BlockError(f"noise: the sampled density is wanted outside 0 to fs/2 = {fs / 2:.4g} Hz")
+    freq, _, output_density = spectrum(freq, np.ones(np.shape(freq)), output_density, at.min(), at.max())
+    if not (math.isfinite(limit_hz) and fs / 2 <= limit_hz <= freq[-1]):
+        raise BlockError(f"noise: the spectrum stops at {freq[-1]:.4g} Hz, short of the alias limit {limit_hz!r} Hz")
+    count = math.ceil(limit_hz / fs)
+    k = np.arange(-count, count + 1)
+    aliases = np.abs(at[np.newaxis, :] + fs * k[:, np.newaxis])
+    power = np.interp(np.log10(aliases), np.log10(freq), output_density**2)
+    return np.sum(np.where(aliases <= limit_hz, power, 0.0), axis=0)
+
+
+def sampled_noise_rms(freq, gain_magnitude, output_density, fs=FRAME_HZ, low_hz=300.0, high_hz=5000.0):
+    """rms input noise over the band of the sequence sampled at fs, from an output noise density and the gain.
+
+    The output density folds into 0 to fs/2 with its aliases up to
+    alias_limit_hz, and the sampled density at each frequency of the band is
+    referred to the input through the gain there.
+    """
+    freq, gain_magnitude, output_density = spectrum(freq, gain_magnitude, output_density, low_hz, high_hz)
+    if not (math.isfinite(fs) and high_hz <= fs / 2):
+        raise BlockError(f"noise: the band up to {high_hz:g} Hz does not fit below half the sampling rate {fs!r} Hz")
+    grid = np.geomspace(low_hz, high_hz, 200)
+    folded = sampled_density(freq, output_density, fs, alias_limit_hz(freq, gain_magnitude), grid)
+    gain_band = np.interp(np.log10(grid), np.log10(freq), gain_magnitude)
+    return float(math.sqrt(np.trapezoid(folded / gain_band**2, grid)))
+
+
+def ktc_v2(capacitance, temp_c):
+    """Variance (V^2) that a capacitance keeps when its switch opens at temp_c."""
+    if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(temp_c) and temp_c > -273.15):
+        raise BlockError(f"kT/C: capacitance {capacitance!r} F or temperature {temp_c!r} C is not physical")
+    return BOLTZMANN * (temp_c + 273.15) / capacitance
+
+
+def band_share(fs=FRAME_HZ, low_hz=300.0, high_hz=5000.0):
+    """Share of a sampled white noise that falls in the band; it spreads evenly from 0 to fs/2."""
+    if not (math.isfinite(fs) and 0 <= low_hz < high_hz <= fs / 2):
+        raise BlockError(f"noise: the band {low_hz:g} to {high_hz:g} Hz does not fit below half of {fs!r} Hz")
+    return (high_hz - low_hz) / (fs / 2)
+
+
+def sc_ktc_input_rms(halves, sc_gain, gain_1k, temp_c, c_array=ADC_ARRAY_F, fs=FRAME_HZ, low_hz=300.0,
+                     high_hz=5000.0):
+    """In-band kT/C of the SC amplifier and of the ADC's arrays, referred to the pixel input (Vrms).
+
+    halves holds (c_summing, c_feedback) of each half. The reset switch opens
+    at AZ's falling edge and freezes the charge on the summing node VX, with
+    kT c_summing of variance, where c_summing is every capacitor on VX: the
+    units in use, the units switched to VSS and CF. AMP moves that charge onto
+    CF, so OUT carries kT c_summing / CF^2 at every gain code. SMP's falling
+    edge leaves kT / c_array on the ADC's array of each output. The halves are
+    independent, and OUTP - OUTN = G (COLB - REFL) with G = sc_gain.
+    """
+    if len(halves) != 2:
+        raise BlockError(f"kT/C: the SC amplifier has two halves, not {len(halves)}")
+    if not (sc_gain > 0 and gain_1k > 0):
+        raise BlockError(f"kT/C: SC gain {sc_gain!r} or chain gain {gain_1k!r} is not positive")
+    variance = 0.0
+    for c_summing, c_feedback in halves:
+        if not c_summing > c_feedback > 0:
+            raise BlockError(f"kT/C: CF {c_feedback!r} F must be positive and below the summing node's {c_summing!r} F")
+        variance += ktc_v2(c_feedback, temp_c) * c_summing / c_feedback + ktc_v2(c_array, temp_c)
+    return math.sqrt(band_share(fs, low_hz, high_hz) * variance) / (sc_gain * gain_1k)
 
 
 # BLOCK FIGURES FILE
