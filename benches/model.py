@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from common import PRODUCTION_TEMP, PRODUCTION_VDD, ROOT, ROWS, code_bits, corner, ngspice, report, trim
+from common import PRODUCTION_TEMP, PRODUCTION_VDD, ROOT, ROWS, code_bits, corner, ngspice, report, subckts, trim
 from pappixelcolumn.trim import TARGET_DB
 
 sys.path.insert(0, str(ROOT))
@@ -15,7 +15,11 @@ from pappixelcolumn import measure, model  # noqa: E402
 import chain  # noqa: E402
 
 FREQ = 1000.0
-NOISE_SWEEP = "dec 20 200 10k"
+# The sampled noise folds every alias up to where the chain is 40 dB below its
+# 1 kHz gain, 125 kHz at ss_cold but 1.7 MHz at ff_hot. The anti-alias follower
+# levels off 27 to 29 dB down through its feed-forward from OUT to AA, so INV1's
+# own pole sets the rest.
+NOISE_SWEEP = "dec 20 200 10meg"
 PIXELS_ON_VDDP = 9  # eight rows and the reference pixel
 SUPPLY_LINES = ("vddp", "vpr", "pba", "nb")
 SAMPLE_FIGURES = ["gm1", "gds1", "gm2", "gds2", "c_x", "c_zout", "gm_aa", "gm_row", "buffer_slope"]
@@ -425,10 +429,11 @@ def buffer_range(where, supplies):
 
 
 def noise_deck(where, supplies):
-    """Noise of the pixel blocks at COLB with row 0 selected, and the transfers of the supply lines."""
+    """Noise of the pixel blocks at COLB with row 0 selected and at REFL, and the transfers of the supply lines."""
     lines = pixel_lines(where, "corner", supplies, [0], signal=True, solver="")  # KLU breaks .noise
     control = [".control", "set filetype=ascii", "op"]
     control += [f"noise v(colb0) ve0 {NOISE_SWEEP} 1", "setplot previous", "write noise_pixel.raw"]
+    control += [f"noise v(refl) ve0 {NOISE_SWEEP} 1", "setplot previous", "write noise_refl.raw"]
     control += [f"ac {NOISE_SWEEP}", "write transfer_e.raw", "alter @ve0[acmag]=0"]
     for net in SUPPLY_LINES:
         control += [f"alter @vline_{net}[acmag]=1", f"ac {NOISE_SWEEP}", f"write transfer_{net}.raw",
@@ -619,7 +624,10 @@ def run_supplies(where, condition, codes, folder, name, loads=None):
 
 # NOISE
 def noise_figures(where, roles, code, levels, load, blocks):
-    """Input-referred noise over the band, by source, from the blocks' noise densities (uVrms)."""
+    """Input-referred noise over the band, by source, from the blocks' noise densities (uVrms).
+
+    Also the same noise as the ADC samples it, and the SC amplifier's capacitors on VX.
+    """
     folder = where.folder / "model" / "noise"
     for stale in folder.glob("*.raw"):
         stale.unlink()
@@ -661,7 +669,88 @@ def noise_figures(where, roles, code, levels, load, blocks):
     signal = read_raw(folder / "transfer_e.raw")
     block_gain = np.interp(math.log10(FREQ), np.log10(signal["frequency"]), signal["v(colb0)"])
     result["block_gain_1k_db"] = 20 * math.log10(float(block_gain))
-    return result
+
+    colb = np.sqrt(sum(sources.values()))
+    refl = on_grid(read_raw(folder / "noise_refl.raw"), "onoise_spectrum")
+    halves = scamp_capacitors(where, levels)
+    sampled = sampled_figures(freq, gain, colb, refl, halves, abs(model.gain(table, FREQ)), where.temp)
+    return result, sampled, halves
+
+
+# SAMPLED NOISE
+def summing_capacitors(text):
+    """Names of the MIM capacitors on the summing node VX of scamp_half, and the name of CF among them."""
+    half = subckts(text).get("scamp_half")
+    if half is None:
+        raise NetlistError("the scamp netlist defines no subckt scamp_half")
+    on_vx = sorted(name for name, (kind, nodes) in half.instances.items()
+                   if kind == LIBRARY + "cap_mim_m3_1" and "vx" in nodes)
+    feedback = [name for name in on_vx if "cf" in half.instances[name][1]]
+    if len(feedback) != 1 or len(on_vx) < 2:
+        raise NetlistError(f"scamp_half: VX needs one CF and sampling units, found {on_vx or 'none'}")
+    return on_vx, feedback[0]
+
+
+def scamp_deck(where, levels, names):
+    """Operating point of the SC amplifier with AZ asserted, keeping the values of both halves' capacitors on VX."""
+    vsup = supply_voltage(where, "corner")
+    lines = deck_start(where, "corner", "scamp capacitors")
+    lines += [
+        f".include {ROOT}/build/netlist/scamp.spice",
+        "vsup vdd 0 {vsup}",
+        f"vnb nb_s 0 {levels['nb']:.10g}",
+        "rnb nb_s nb 10k",
+        "vin in_s 0 0.4",
+        "rcolb in_s colb 1k",
+        "rrefl in_s refl 1k",
+    ]
+    for net, level in (("az", 1), ("azb", 0), ("amp", 0), ("ampb", 1), ("g0", 0), ("g0b", 1), ("g1", 0), ("g1b", 1)):
+        lines += [f"v{net} {net}_s 0 {vsup * level:g}", f"r{net} {net}_s {net} 1k"]
+    lines += [
+        "xsc colb refl az azb amp ampb g0 g0b g1 g1b outp outn nb vdd 0 scamp",
+        "coutp outp 0 2p",
+        "coutn outn 0 2p",
+    ]
+    vectors = [f"@c.xsc.{half}.{name}.c1[capacitance]" for half in ("xp", "xn") for name in names]
+    control = [".control", "set filetype=ascii", f"save {' '.join(vectors)}", "op", "write capacitors.raw", ".endc"]
+    return "\n".join(lines + control + [".end", ""]), vectors
+
+
+def scamp_capacitors(where, levels):
+    """Whole capacitance on VX and CF (F) of each half of the SC amplifier."""
+    names, feedback = summing_capacitors((ROOT / "build" / "netlist" / "scamp.spice").read_text())
+    folder = where.folder / "model" / "scamp"
+    (folder / "capacitors.raw").unlink(missing_ok=True)
+    deck, vectors = scamp_deck(where, levels, names)
+    ngspice.run(deck, folder, "capacitors")
+    values = read_raw(folder / "capacitors.raw")
+    for vector in vectors:
+        if vector not in values or not values[vector][0] > 0:
+            raise ngspice.SimulationError(f"the scamp deck kept no capacitance {vector}")
+
+    def value(half, name):
+        return float(values[f"@c.xsc.{half}.{name}.c1[capacitance]"][0])
+
+    return [(sum(value(half, name) for name in names), value(half, feedback)) for half in ("xp", "xn")]
+
+
+def sampled_figures(freq, gain, colb, refl, halves, gain_1k, temp_c):
+    """Input-referred noise as the ADC samples it, at every gain code (uVrms).
+
+    colb and refl are the output noise densities (V/sqrt(Hz)) that fold, and
+    halves the whole capacitance on VX and CF of each half of the SC amplifier.
+    """
+    figures = {
+        "alias_limit_khz": model.alias_limit_hz(freq, gain) / 1e3,
+        "folded_noise_uvrms": 1e6 * model.sampled_noise_rms(freq, gain, colb),
+        "refl_folded_noise_uvrms": 1e6 * model.sampled_noise_rms(freq, gain, refl),
+    }
+    for code, sc_gain in model.SC_GAINS.items():
+        ktc = 1e6 * model.sc_ktc_input_rms(halves, sc_gain, gain_1k, temp_c)
+        figures[f"ktc_noise_uvrms_{code}"] = ktc
+        figures[f"sampled_noise_uvrms_{code}"] = math.sqrt(
+            figures["folded_noise_uvrms"] ** 2 + figures["refl_folded_noise_uvrms"] ** 2 + ktc**2)
+    return figures
 
 
 # BENCH
@@ -735,11 +824,19 @@ def main():
     report("model_offset_mv", 1000 * model.offset_v(blocks))
     report("chain_row_offset_mv", chain_offset_mv)
 
-    noise = noise_figures(where, roles, code, supplies[code], loads[code], blocks)
+    noise, sampled, halves = noise_figures(where, roles, code, supplies[code], loads[code], blocks)
     report("block_gain_1k_db", noise.pop("block_gain_1k_db"))
     report("model_noise_uvrms", noise.pop("total"))
     for name, value in noise.items():
         report(f"model_noise_{name}_uvrms", value)
+
+    print("sampled noise: an estimate, the blocks' .noise at COLB and REFL folded at the frame rate "
+          "and the kT/C of the SC amplifier and the ADC's arrays", flush=True)
+    for c_summing, c_feedback in halves:
+        report("scamp_summing_ff", 1e15 * c_summing)
+        report("scamp_cf_ff", 1e15 * c_feedback)
+    for name, value in sampled.items():
+        report(name, value)
 
 
 if __name__ == "__main__":
