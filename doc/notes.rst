@@ -659,6 +659,152 @@ Failures met while building the model:
   operating point on the shared line. The figures are now kept with save and written as one raw
   file, and each row has its own line, so one operating point serves all rows.
 
+Noise as sampled
+~~~~~~~~~~~~~~~~
+
+The ADC reads each row once a frame, at fs = 11.6 kHz, behind the anti-alias pole at 6.4 to
+8.6 kHz, so the chain's noise above fs/2 = 5.8 kHz folds into the band. The noise row of the
+specification integrates .noise at COLB and is kept as it is. Beside it the model testbench
+prints an estimate of the input-referred noise as the ADC samples it, at each gain code. The
+estimate gates nothing.
+
+The folded part comes from the model's spectrum: the block noise densities at COLB, summed by source as
+for the in-band figure, and the density at REFL from the same pixel deck. With S(f) the one-sided
+density, the sampled density from 0 to fs/2 is::
+
+    S_sampled(f) = sum over k of S(|f + k fs|)
+
+over every alias up to the frequency where the model's gain has fallen 40 dB below its 1 kHz
+value. Each frequency of the band is referred to E through the model's gain there, and the result
+is integrated from 300 Hz to 5 kHz. The block noise runs sweep 200 Hz to 10 MHz for this (the last
+point is 8.9 MHz), and the model stops with an error when the spectrum ends before the 40 dB
+point. The anti-alias follower levels off 27 to 29 dB down through its feed-forward from OUT to
+AA, so INV1's own pole sets the rest, and the 40 dB point moves from 125 kHz at ss_cold to 1.7 MHz
+at ff_hot.
+
+Each half of the SC amplifier adds two sampling events:
+
+- At AZ's falling edge the reset switch isolates the summing node VX, whose charge then keeps
+  kT C_VX of variance. C_VX is every MIM capacitor on VX. The units that the gain code leaves out
+  are switched to VSS and stay on VX, so C_VX is four units and CF at every code. AMP moves the
+  charge onto CF, and OUT carries kT C_VX / CF^2.
+- At SMP's falling edge the ADC's 2 pF array on the output keeps kT / 2 pF.
+
+The halves are independent, and OUTP - OUTN = G (COLB - REFL) with G = 2, 4 and 8 at 6, 12 and
+18 dB. Each sample is a new draw, so this noise is white in the sampled sequence and spreads
+evenly from 0 to fs/2. The band holds (5000 - 300) / 5800 = 0.81 of its power. It is referred to
+E through G and the model's 1 kHz gain. The testbench reads the capacitors' values from an
+operating point of the scamp block at the corner and takes kT at the corner's temperature. The
+total at each code adds the two folded parts and the kT/C part in quadrature.
+
+The estimate leaves out:
+
+- The mean of two samples. OUTP - OUTN holds COLB at AZ's falling edge (P half) and at SMP's
+  falling edge (N half), 9 clock periods or 6.06 us apart, and REFL likewise. This weights S(f)
+  by cos^2(pi f 6.06 us) before the fold. The weight is at most one, so the plain fold errs high.
+  On the saved spectra of the runs below, computed outside the testbench, the weight takes 1.7 %
+  (ss_cold) to 4.8 % (ff_hot) off the folded part at COLB, from 11.51 to 11.03 uVrms at tt.
+- Aliases above the 40 dB point. The density at COLB levels off at 47 to 64 nV/sqrt(Hz) at
+  8.9 MHz, and folding up to there adds 0.07 to 0.09 uVrms to the folded part (same spectra).
+  The true cut is the input bandwidth of the SC amplifier and of the ADC, which is not modelled.
+- The OTA's own thermal noise, which is sampled onto VX at AZ's falling edge and is present at
+  OUT when SMP falls, the input switches' noise during AMP and the parasitic capacitance on VX
+  (the pair's gate, the switches' junctions). These need a noise analysis of the SC amplifier in
+  each phase, which the testbench does not make, so the kT/C part is a lower bound.
+- The supply lines' noise at REFL. The reference pixel sits on the row's own VDDP, VPR, PBA and
+  NB, so this part is correlated with the row's and cannot be added in quadrature, and the
+  testbench has no transfer of the lines to REFL. The devices on REFL are in the figure.
+- VCM's noise, which is common to both halves and drops out of OUTP - OUTN.
+
+Figures from ``signoff sim signoff/column.toml model --corner C -j 1 --out build/noise_C`` for
+each corner, two runs at a time, model on the extracted pixel. The chain's figure is the chain
+testbench's .noise from the README's results. The CPU time is the user time of the whole call,
+trim and chain included. Rerun alone at tt, the noise decks and the capacitor deck take 2.6 s,
+as much as the noise decks took on the shorter sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (uVrms unless named)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - chain, .noise at COLB, 300 Hz to 5 kHz
+     - 8.53
+     - 12.05
+     - 9.25
+     - 8.57
+   * - model, .noise at COLB, 300 Hz to 5 kHz
+     - 8.54
+     - 12.06
+     - 9.26
+     - 8.60
+   * - folded, COLB (folded_noise_uvrms)
+     - 11.51
+     - 15.24
+     - 11.99
+     - 11.29
+   * - folded, REFL
+     - 0.64
+     - 0.58
+     - 0.64
+     - 0.78
+   * - kT/C, 6 dB
+     - 2.28
+     - 2.15
+     - 2.18
+     - 2.61
+   * - kT/C, 12 dB
+     - 1.14
+     - 1.07
+     - 1.09
+     - 1.31
+   * - kT/C, 18 dB
+     - 0.57
+     - 0.54
+     - 0.54
+     - 0.65
+   * - as sampled, 6 dB
+     - 11.75
+     - 15.40
+     - 12.21
+     - 11.61
+   * - as sampled, 12 dB
+     - 11.58
+     - 15.29
+     - 12.06
+     - 11.39
+   * - as sampled, 18 dB
+     - 11.54
+     - 15.26
+     - 12.02
+     - 11.33
+   * - 40 dB point (kHz)
+     - 429
+     - 125
+     - 386
+     - 1689
+   * - C_VX and CF of each half (fF)
+     - 511.2, 102.2
+     - 585.3, 117.1
+     - 585.3, 117.1
+     - 443.0, 88.6
+   * - trim code
+     - 9
+     - 10
+     - 10
+     - 8
+   * - CPU (s)
+     - 56
+     - 51
+     - 44
+     - 44
+
+Folding raises the noise by 26 % (ss_cold) to 35 % (tt), and at the 6 dB code the kT/C part adds
+another 0.15 to 0.30 uVrms in quadrature. Counting only the units in use and CF on VX would give
+a kT/C part of 1.45 uVrms at 6 dB at tt, against 2.28.
+
 Production tone measurement
 ---------------------------
 

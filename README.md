@@ -159,6 +159,7 @@ model) compares it with the transistor chain at the chain's own trim code. The d
 |---|---|---|---|---|---|---|
 | model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.001 | 0.003 | 0.001 | 0.023 | model |
 | input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.54 | 12.06 | 9.26 | 8.60 | model |
+| input-referred noise as the ADC samples it, 6 dB code, estimate (uVrms) | | 11.75 | 15.40 | 12.21 | 11.61 | model |
 
 The figures from the model alone are the noise by source (INV1 7.07, VDDP 4.76, INV2 to the
 buffer 0.46, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
@@ -167,6 +168,10 @@ samples at ss_cold, trims each column of eight as production does, and judges ea
 column's code. In one run (seed 1) every pixel was within 37 to 47 dB (41.25 to 41.78 dB) with COL
 inside the buffer's input range. The gain figures in the model row are from one run of the model
 testbench at each corner on the extracted pixel; the design notes name the runs.
+
+The sampled noise folds the model's spectrum at the frame rate and adds the kT/C of the SC
+amplifier and of the ADC's arrays. It gates nothing. The design notes (Model, Noise as sampled)
+give its parts at every gain code, the runs that made them and what the estimate leaves out.
 
 ## Using it
 
