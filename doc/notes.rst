@@ -746,3 +746,229 @@ models.
 The runs took, in CPU time (wall time): make tone-trim 142 minutes (54) for six transients of
 1.30 ms, one stopped transient and the .ac searches, make tone-step 50 minutes (53) for one
 transient of 2.59 ms, and make tone-5k 45 minutes (48) for one transient of 2.33 ms.
+
+Leakage case
+------------
+
+INV1's input X is held at DC only by the first pseudo-resistor, so at 70 C its level rests on the
+n+ junctions on X (the reset switch and its dummy, to VSS) cancelling the p+ junctions of the
+balance device (to VDDP). The kit's junction saturation currents are the same at every process
+corner, so no corner varies that balance. The leakage testbench (signoff/column.toml, leakage)
+scales the junctions instead. In each case every n+ junction of the pixel (the NMOS drains and
+sources, to the substrate) or every p+ junction (the PMOS drains and sources, to their wells)
+carries a third or three times the kit's current, one type at a time, and the kit's own case is
+the reference.
+
+- The junctions are found in the netlist in use, the flat extraction or the hierarchical
+  schematic: every kit transistor's drain and source whose net is not its body's.
+- An operating point without extra sources, at code 8 with PRST and FAST deasserted and the row
+  selected, gives each junction's current (BSIM4 ibd and ibs) and voltage. It is taken once at
+  27 C and 1.8 V for the trim, and once at the corner's temperature and supply for the rest.
+  BSIM4 adds gmin times the junction voltage to ibd and ibs, and that part is taken out first.
+- A current source of (factor - 1) times the kit's current is placed beside each junction of the
+  type, from anode to cathode. It keeps its value at every trim code and through the start-up
+  ramp. A junction with no voltage across it gets a source of practically zero.
+- Each case then runs the production trim at 27 C and 1.8 V with its sources, the gain and INV1's
+  offset at the corner at that code, and the start-up from the supply ramp at code 8, judged as
+  the startup testbench judges it (VDDP within 1 %, the pixel's anti-alias node and VPR within
+  5 mV, 600 us window).
+
+The deck is a column of one pixel: the regulator, bias and pseudo-resistor bias, the column line
+with its sink and the column buffer. PRST, PRSTB (also BOOSTB), FAST, FASTB, SEL0, PCH, STIM_EN
+and the trim bits go through the kit's driver cells. In the start-up they are PWL edges at the
+sequencer's clock edges as its RTL makes them, and FAST ends at 141.1 us as in the startup
+testbench. The SC amplifier and the sequencer are left out. The other seven rows and the
+reference pixel are stood in for by these loads, sized by an operating point at the corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - line
+     - stand-in
+     - one pixel at tt (extracted)
+   * - VPR, PBA
+     - the extraction's wiring from the line to each net, to the column's net where the net is
+       shared and to VSS where it is the pixel's own, plus the devices' capacitance on the line
+       at the operating point, to their bodies; eight pixels
+     - 20.3 fF on VPR (16.3 fF of wiring), 67.1 fF on PBA
+   * - COL
+     - the same for the seven rows; the reference pixel's share goes to REFL
+     - 6.5 fF
+   * - VDDP
+     - eight copies of INV1 and of INV2 with input and output joined, which draw the trip-point
+       current that the pixels' reset switches and pseudo-resistors hold them at
+     -
+
+The inverter copies keep the kit's leakage in every case. The stand-ins draw no signal current
+from VDDP, and only the pixel's own electrode is driven at AC.
+
+- The first cut put each line's load to VSS alone. VPR then came back from FAST with a 2 mV
+  residual instead of the whole column's 15 mV, and the start-up at tt read 538.6 us, set by the
+  anti-alias node, against 147.3 us, set by VPR. PRST falls and PRSTB rises at the edge that
+  starts FAST, and the wiring from VPR to PRSTB and BOOSTB (1.64 fF a pixel) and to PRST
+  (0.21 fF) then puts about 2.6 fC a pixel into VPR that the return does not take back. With
+  every coupling to a shared line kept, VPR follows the whole column within 0.2 mV after FAST.
+
+At factor 1 the deck gives the same figures as the whole column on the same netlist
+(extracted pixel, schematic of the other blocks), from ``signoff sim signoff/column.toml leakage
+--corner C``, ``signoff sim signoff/column.toml chain --corner C --samples 0 -j 1`` and ``signoff
+sim signoff/column.toml startup --corner C``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, deck
+     - tt, column
+     - ss_hot, deck
+     - ss_hot, column
+   * - trim code
+     - 9
+     - 9
+     - 10
+     - 10
+   * - gain_1k (dB, column: row 0)
+     - 42.0208
+     - 42.0195
+     - 42.4218
+     - 42.4201
+   * - INV1 output less input (mV, column: rows 0 to 7)
+     - 1.42
+     - 1.41 to 1.42
+     - -45.68
+     - -45.68
+   * - ready (us)
+     - 147.33, set by VPR
+     - 147.33, set by VPR
+     - 600, not settled
+     - 600, not settled
+   * - anti-alias node at 590 us less its final value (mV, column: rows 0 to 7)
+     - +4.33
+     - +3.69 to +4.21
+     - +5.92
+     - +5.34 to +6.16
+
+At ff_hot the deck reads 42.041 dB in the kit's case. The chain testbench reads 42.02 dB there
+with every electrode driven, and 42.041 dB with only row 0's (Model), so the difference is the
+other pixels' signal current on VDDP.
+
+Results on the extracted pixel, from ``signoff sim signoff/column.toml leakage --corner C`` at
+ss_hot, ff_hot and tt (the design before the new input):
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corner
+     - trim code
+     - gain_1k (dB)
+     - ready (us)
+     - INV1 output less input (mV)
+   * - kit
+     - ss_hot
+     - 10
+     - 42.422
+     - 600, not settled
+     - -45.7
+   * - n_plus x1/3
+     - ss_hot
+     - 10
+     - 42.476
+     - 600, not settled
+     - -121.0
+   * - n_plus x3
+     - ss_hot
+     - 10
+     - 40.088
+     - 600, not settled
+     - +164.3
+   * - p_plus x1/3
+     - ss_hot
+     - 10
+     - 41.319
+     - 600, not settled
+     - +113.6
+   * - p_plus x3
+     - ss_hot
+     - 9
+     - 42.125
+     - 600, not settled
+     - -166.7
+   * - kit
+     - ff_hot
+     - 8
+     - 42.041
+     - 600, not settled
+     - -44.9
+   * - n_plus x1/3
+     - ff_hot
+     - 8
+     - 42.437
+     - 600, not settled
+     - -120.7
+   * - n_plus x3
+     - ff_hot
+     - 9
+     - 30.769
+     - 600, not settled
+     - +164.9
+   * - p_plus x1/3
+     - ff_hot
+     - 9
+     - 36.608
+     - 600, not settled
+     - +113.5
+   * - p_plus x3
+     - ff_hot
+     - 8
+     - 42.186
+     - 600, not settled
+     - -166.6
+   * - kit
+     - tt
+     - 9
+     - 42.021
+     - 147.3
+     - +1.4
+   * - n_plus x1/3
+     - tt
+     - 9
+     - 42.049
+     - 529.2
+     - -5.7
+   * - n_plus x3
+     - tt
+     - 9
+     - 41.949
+     - 147.3
+     - +18.0
+   * - p_plus x1/3
+     - tt
+     - 9
+     - 41.993
+     - 147.3
+     - +8.0
+   * - p_plus x3
+     - tt
+     - 8
+     - 41.922
+     - 529.9
+     - -22.5
+
+- At 70 C no case is ready within the window, the kit's own included, because on signoff's
+  extraction INV1 already sits 45 mV off its trip point (see the pending list) and the
+  anti-alias node drifts past 5 mV after FAST. leak_startup misses at ss_hot and ff_hot.
+- A third of the n+ leakage or three times the p+ leakage moves INV1's offset from -45 mV to
+  about -120 and -167 mV, and the other two cases to about +114 and +165 mV. A positive offset
+  costs gain: at ff_hot n_plus x3 reads 30.77 dB and p_plus x1/3 36.61 dB, so leak_gain misses
+  there. At ss_hot the lowest case reads 40.09 dB.
+- At tt the n+ junctions on X carry 4.9 fA against 396 fA at ss_hot (ibd and ibs at the
+  sizing point, gmin's part included), yet n_plus x1/3 and p_plus x3 are ready only at 529 us.
+  The anti-alias node settles about 4 mV above its operating point there, and INV1's offsets of
+  -5.7 and -22.5 mV take it over 5 mV.
+- On the schematic at ss_hot (``--schematic``) every case trims to code 0, the kit's reads
+  41.07 dB with INV1 23.3 mV off and is ready at 141.9 us, and n_plus x3 reads 32.95 dB.
+
+A corner of the testbench took 2.6 (tt) and 3.0 (ss_hot, ff_hot) CPU-minutes and about a minute
+of wall time, with up to four ngspice runs at once. A start-up transient of the deck took 22 s
+at ss_hot when it ran alone.
