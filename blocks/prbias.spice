@@ -21,15 +21,15 @@ XCC VPRL VSS sky130_fd_pr__cap_mim_m3_1 W=20 L=20 MF=1 m=1 ; 19 nA tail slews 0.
 rfb B BG sky130_fd_pr__res_generic_m1 W=0.5 L=2
 
 * FAST LEVEL
-* While FAST is asserted the switch opens and XCB pulls VPR 0.38 to 0.47 V
-* below VPRL, which follows the pseudo-resistors' own level over the corners.
-* When FAST ends XCB returns the same charge, so VPR is back within 5 mV of
-* VPRL within 8 us and the loop moves by only a few mV. The step is kept this
-* small because a return from VSS leaves up to 50 mV at AA from the channel
-* charge (ff_hot), and a step of 0.53 V still leaves 3 mV. A slewed return is no
-* cure: over 20 to 40 us it leaves 6 to 7 mV at ss_cold, because the wells on
-* INV1's output couple into it while the pseudo-resistors still conduct weakly.
+* While FAST is asserted the switch opens and XCB pulls VPR below VPRL, which
+* follows the pseudo-resistors' own level over the corners. When FAST ends XCB
+* returns the same charge, so VPR is back within 5 mV of VPRL within a few us.
+* The pump swings VDDP and not VDDD. The channel charge that each
+* pseudo-resistor releases when VPR returns grows steeply with the depth of
+* the fast level, and half of it stays on INV1's input. A step of VDDD times
+* the ratio was 0.65 V at 1.98 V and left 10 mV at AA.
 XTG VPRL VPR FASTB FAST VDD VSS prbias_tg
-XCB FASTB VPR sky130_fd_pr__cap_mim_m3_1 W=8.2 L=8.2 MF=1 m=1 ; the drawn VPR rail adds about 16 fF a pixel to the divider
-XCF VPR VSS sky130_fd_pr__cap_mim_m3_1 W=11 L=11 MF=1 m=1 ; outweighs the pixels' gates, so the step is a ratio of MIM capacitors times VDDD
+XPUMP FAST PD VDDP VSS prbias_pump ; L=2 lvt PMOS slews the return over about 1 us, so the regulator supplies its 0.2 pC with a VDDP dip of a few mV
+XCB PD VPR sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1 ; with XCF a step of 0.45 V from VDDP at code 8, 0.39 V with the drawn VPR rail
+XCF VPR VSS sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1 m=1 ; outweighs the pixels' gates, so the step is a ratio of MIM capacitors times VDDP
 .ends
