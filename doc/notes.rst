@@ -149,6 +149,146 @@ Start-up
 - The VDDP error at the end of FAST read 65 to 203 uV, against 33 uV before, from a 0.3 us
   glitch of up to 0.84 mV when VPR steps back. It is now the mean over the clock before the
   edge.
+- The schematic column missed the start-up at ss_cold_hv with the PMOS reset switch on INV1's
+  input: every anti-alias node sat 8.7 to 9.5 mV above its operating point from 450 to 599 us
+  (``signoff sim signoff/crossings.toml startup --corner ss_cold_hv --schematic``, ready not
+  reached in 600 us). The pixel deck below gives +9.8 mV at 599 us with this switch and
+  +10.8 mV with the NMOS switch and balance device before it. The cause is the charge that the
+  pseudo-resistors' channels release when VPR returns from its fast level, which we traced in a
+  pixel deck (the leakage testbench's column of one pixel with the schematic pixel, 0 V sources
+  on every terminal at X, Y, Z and OUT, and charge injected into each node to find its weight
+  at AA).
+
+  By the end of FAST, X, Y, Z and OUT are within 0.04 mV of their operating point, so the end of
+  PRST and the start of FAST leave under 0.2 mV. The anti-alias node is still 7 mV high there,
+  but that is the follower settling from the boost, and it is gone by 300 us. Each selection
+  moves the node by +0.6 mV during its slot and about -0.9 mV just after it, and OUT by under
+  0.02 mV, so it leaves nothing behind. What stays is charge on INV1's and INV2's inputs from
+  FAST's end (pixel deck, ss_cold_hv, AA at 450 us):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - node
+       - device
+       - when
+       - charge (fC)
+       - at AA (mV)
+     * - X
+       - PR1, at once
+       - FAST's end
+       - +0.105
+       - +13.9
+     * - X
+       - PR1, through its middle node
+       - 141 to 450 us
+       - +0.026
+       - +3.4
+     * - Z
+       - PR2, at once
+       - FAST's end
+       - +0.103
+       - -5.4
+     * - Z
+       - PR2, through its middle node
+       - 141 to 450 us
+       - +0.065
+       - -3.4
+     * - X, Z
+       - reset switches, PRs
+       - PRST's end, FAST's start
+       - settled within FAST
+       - under 0.2
+
+  A charge on X weighs +132 mV/fC at AA and one on Z -52 mV/fC (0.1 fC injected at 300 us, AA
+  at 599 us). The four terms add to +8.5 mV against +10.1 mV in the deck. The creep over the
+  200 us after FAST is the middle nodes sharing out their part of the channel charge, which
+  they do equally to both ends.
+
+- The channel charge grows steeply with the depth of the fast level, which is in moderate
+  inversion. A lone first pseudo-resistor with X and Y held at 0.411 V (ss_cold_hv) gives X
+  0.004 fC for a return of 0.3 V, 0.021 fC for 0.5 V and 0.111 fC for 0.65 V (0.134 fC once the
+  middle node has shared out). The pump made the step VDDD times a ratio of capacitors, so the
+  schematic pixel saw 0.52 to 0.54 V at 1.62 V and 0.59 to 0.66 V at 1.8 and 1.98 V. In the
+  pixel deck every corner at 1.8 or 1.98 V then missed (AA at 599 us: tt +5.4, ff_hot +6.3,
+  ff_hot_rhigh +6.7, ss_cold_hv +9.8 mV) and every corner at 1.62 V met (+2.3 to +3.0 mV).
+  ss_cold_hv with the step cut to 0.53 V by a smaller XCB gave +3.0 mV, as ss_cold does.
+
+- The return of VPR also kicks Y by +30 mV through PR1's wells (1.0 fC) and OUT through PR2's,
+  which takes the anti-alias nodes up to 15 mV low about 10 us after FAST at 0 C. With the
+  wells driven by ideal copies of Y and OUT (pixel deck only), the kick fell to 3 mV and the dip
+  went away, but the error at 450 us stayed +9.8 mV. The kick sets the dip and the ready time
+  at 0 C, and not the offset.
+
+- The pump's bottom plate is now driven by an inverter on VDDP (XPUMP), so the step is a ratio
+  of MIM capacitors times VDDP (0.81 V at code 8) and does not follow VDDD. XCB (16 um) and XCF
+  (14 um square) give 0.442 to 0.454 V at every corner and crossing on the schematic, and
+  0.39 V in the pixel deck with 145 fF on VPR for the drawn rail. The fast level's high-pass
+  corner at X, read as the drop of X/E against the same deck with VPR at VPRL (.ac, VPR held
+  by a source), is at least 30.9 kHz at 0.44 V and at least 22.2 kHz at 0.39 V, lowest at
+  ss_cold. The step follows VDDP, about 7 % either way over trim codes 6 to 10.
+- The inverter's PMOS is an lvt device with L=2, so the return takes about 1 us and VDDP dips by
+  3.6 to 6.6 mV, and by more than 1 mV for at most 1.7 us. With W=0.84 and L=0.35 VDDP dipped
+  by 26 mV (pixel deck, ss_cold_hv) and AA was the same. Because the switch closes at once
+  while the pump is still returning, VPRL shares charge with VPR and the loop overshoots by
+  about 7 mV at 0 C, so VPR is back within 5 mV 7 us after FAST ends there (1 us at the other
+  corners).
+
+  .. list-table::
+     :header-rows: 1
+
+     * - corner
+       - ready (us)
+       - AA, 450 to 599 us (mV)
+       - VPR back (us)
+     * - tt
+       - 142.6
+       - -1.9 to -1.5
+       - 141.9
+     * - ss_cold
+       - 183.7
+       - +0.4 to +0.7
+       - 148.0
+     * - ss_hot
+       - 151.4
+       - -0.5 to +0.7
+       - 141.9
+     * - ff_hot
+       - 141.9
+       - -1.4 to -1.2
+       - 141.9
+     * - ss_cold_hv
+       - 183.7
+       - +0.7 to +1.4
+       - 148.0
+     * - ss_cold_rlow
+       - 183.7
+       - +0.3 to +0.7
+       - 147.3
+     * - ff_hot_lv
+       - 141.9
+       - -1.7 to -1.4
+       - 141.9
+     * - ff_hot_rhigh
+       - 150.0
+       - -1.0 to -0.8
+       - 141.9
+
+  These are startup runs on the schematic pixel (whole column), made with
+  ``signoff sim signoff/column.toml startup --corner tt,ss_cold --schematic -j 2``, the same
+  with ``--corner ss_hot,ff_hot``, ``signoff sim signoff/crossings.toml startup --corner
+  ss_cold_hv,ss_cold_rlow,ff_hot_lv --schematic -j 3`` and the same with ``--corner
+  ff_hot_rhigh``. At 0 C ready is set by the last row's deselection dip on the tail of the
+  kick above. The loop keeps 77.7 to 88.8 deg of phase margin at the four corners and 77.2 to
+  88.8 deg at the crossings (``signoff sim signoff/column.toml stab_prbias --corner
+  tt,ss_cold,ss_hot,ff_hot --schematic`` and the same on crossings.toml).
+- The extracted pixel has not been run with the new input stage, which is not drawn yet. With
+  the drawn pixel as it is (Magic's extraction with each terminal's own junctions, NMOS reset
+  switch and balance device) the pixel deck at ss_cold_hv gave +5.2 mV at 450 us with the old
+  pump (step 0.48 V, not ready in 600 us) and +3.3 mV with this one (step 0.38 V, ready at
+  174.9 us). On that netlist the drawn coupling of VPR into X (0.0496 fF) puts about 0.02 fC on
+  X at these steps, about 2.5 mV at AA by the weight above, so its margin is thinner than the
+  schematic's.
 
 Settling and row memory
 -----------------------
@@ -419,7 +559,8 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
        - 152.0
 
   Each was one startup run at that corner on the extracted pixel. The start-up at ss_cold_hv
-  stays open with these three attempts.
+  stays open on the extracted pixel with these three attempts. Start-up gives the cause, the
+  pseudo-resistors' channel charge at a fast level that followed VDDD, and the fix.
 - VPR couples 0.0496 fF into X and 0.028 fF into Z, just under the 0.05 fF that the start-up
   rework allows for each. Most of the first is the first pseudo-resistor's own gate beside its X
   contact, so the start-up at every corner is the figure that counts.

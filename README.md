@@ -57,9 +57,9 @@ while AMP is asserted; the N half does the reverse.
 
 After RST_N is released, and after every change of the synchronised TRIM code, the pixels are
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
-During FAST the pseudo-resistor bias VPR sits 0.38 to 0.47 V below its own level, and it is back
-within 5 mV of it 6 to 8 us after FAST ends, so the column is ready about 150 to 180 us after the
-supply ramp.
+During FAST the pseudo-resistor bias VPR sits below its own level by a fixed fraction of VDDP,
+0.44 to 0.45 V with the schematic pixel, and it is back within 5 mV of it 1 to 7 us after FAST
+ends, so the column is ready about 140 to 185 us after the supply ramp.
 
 ## Layout
 
@@ -138,7 +138,10 @@ passives high. Every loop keeps at least 64.9 deg of phase margin there. The col
 operating point (open, with three recorded attempts), and the two 70 C crossings are open for the
 extraction's junctions as above. On the extraction with its own junctions they were ready at
 147.3 us (ff_hot_lv) and 150.0 us (ff_hot_rhigh) in a run of the stand-in with those corners
-added, which CI leaves out for its time. The pixel
+added, which CI leaves out for its time. The pump that sets VPR's fast level now swings VDDP
+instead of VDDD. With it the schematic pixel is ready at 141.9 to 183.7 us at every corner and
+crossing, and the extracted pixel has not been run with it yet. The design notes (Start-up) give
+the cause and the runs. The pixel
 chain (gain, noise, droop) held at every crossing in a run on the schematic, before the pixel was
 drawn; the figures are in the design notes.
 
