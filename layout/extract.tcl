@@ -1,8 +1,8 @@
 # PIXEL EXTRACTION WITH DISTRIBUTED JUNCTIONS
 # ext2spice without -d gives a transistor whose source and drain share a node
 # the diffusion area of the whole node, on top of what the node's other
-# devices are given. On INV1's input that counts the balance junction's and
-# the reset dummy's diffusion twice. With -d each terminal gets its own share.
+# devices are given. On INV1's input that counts the reset dummy's diffusion
+# twice. With -d each terminal gets its own share.
 crashbackups stop
 drc off
 gds read pixel.gds

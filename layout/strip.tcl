@@ -150,7 +150,7 @@ proc capacitors {} {
     mim 30 18.09 0.34 13.06
     mim 22.74 10.75 7.6 0.77
     mim 4.3 4.3 1.66 4.99 180
-    mim 2.45 2.45 1.66 0.77 180
+    mim 2.3 2.3 1.66 0.77 180
 
     # Top plates come down through metal3 islands kept 1.34 um from every plate.
     foreach {x y} {0.3 10.415  5.96 3.2  5.96 0.9} {
@@ -161,7 +161,7 @@ proc capacitors {} {
     rect m3 5.68 2.9 6.24 3.5
     rect m3 5.68 0.6 6.24 1.2
     rect m4 0.05 10.14 0.8 13.5
-    rect m4 3.6 2.75 6.24 3.45
+    rect m4 3.3 2.6 6.24 3.45
     rect m4 5.25 3.0 5.65 5.45
     rect m4 5.68 0.7 8.2 1.2
 
@@ -262,46 +262,47 @@ proc prpair {name x y} {
 }
 
 proc stage1 {} {
-    # INV1, the input reset switch with its dummy, the balance junction and
-    # the first pseudo-resistor
+    # INV1, the input reset switch with its dummy and the first pseudo-resistor
     mos N1 sky130_fd_pr__nfet_01v8_lvt 1 5.3 4.0 12.0 1 0
     mos P1 sky130_fd_pr__pfet_01v8_lvt 7.5 1.5 4.0 18.07 0 1
-    mos N4 sky130_fd_pr__nfet_01v8 0.42 0.15 8.2 12.0 0 1
-    mos N3 sky130_fd_pr__nfet_01v8 0.42 0.3 9.5 12.0 0 1
-    mos BAL sky130_fd_pr__pfet_01v8 0.9 0.5 6.4 16.0 1 0
-    prpair PR1 9.8 15.2
+    mos RST sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 9.3 14.84 0 1
+    mos DUM sky130_fd_pr__pfet_01v8_lvt 0.42 0.35 10.55 14.84 0 1
+    prpair PR1 12.7 15.2
+
+    # The switch and its dummy share the pseudo-resistor's well on Y, so no
+    # diffusion on X has a voltage across it at the operating point.
+    rect nwell 8.6 14.2 [tx PR1a s] [expr {[ty PR1a s] + 1.0}]
 
     # X
     vwire m2 0.3 10.415 13.4
     via1 0.3 13.4
-    hwire m1 13.4 0.3 [tx N3 s]
+    hwire m1 13.4 0.3 11.3
     ext N1 gt 13.4
     ext P1 gb 13.4
-    foreach {dev pin} {N4 s N3 s BAL s BAL d} { ext $dev $pin 13.4 }
 
-    # The pseudo-resistor's X end turns away from its gate before it drops,
-    # which keeps the VPR coupling into X below 0.05 fF.
-    hwire m1 [ty PR1a s] [tx PR1a s] [tx N4 d]
-    vwire m1 [tx N4 d] [ty N4 d] [ty PR1a s]
+    # The X strap leaves the pseudo-resistor's X end away from its gate, which
+    # keeps the VPR coupling into X below 0.05 fF.
+    hwire m1 [ty PR1a s] [tx RST d] [tx PR1a s]
+    vwire m1 11.3 13.4 [ty PR1a s]
 
     # Y
     vwire m2 1.205 6.14 23.1
     via1 1.205 [ty N1 s]
     via1 1.205 23.1
-    hwire m1 23.1 1.205 13.1
+    set tap [lindex $::term(PR1tap) 0]
+    hwire m1 23.1 1.205 $tap
     ext P1 s 23.1
-    via N3 d
-    vwire m2 [tx N3 d] 12.0 23.1
-    via1 [tx N3 d] 23.1
-    via1 13.1 [ty PR1b d]
-    vwire m2 13.1 [ty PR1b d] 23.1
-    via1 13.1 23.1
+    via RST s
+    vwire m2 [tx RST s] [ty RST s] 23.1
+    via1 [tx RST s] 23.1
+    via1 $tap [ty PR1b d]
+    vwire m2 $tap [ty PR1b d] 23.1
+    via1 $tap 23.1
 
     # VDDP
     via1 [tx P1 d] 15.0
     vwire m2 [tx P1 d] 15.0 9.1
     via1 [tx P1 d] 9.1
-    hwire m1 [ty BAL gt] [tx P1 d] [tx BAL gt]
     hwire m1 21.0 [tx P1 d] 5.6
     tap n 5.6 21.0 0.17 0.5
     rect nwell 2.6 13.75 7.25 22.85
@@ -317,10 +318,13 @@ proc stage1 {} {
     torail VSS 9.6 [tx N1 d]
 
     # Resets and VPR
-    ext N4 gb 10.5
     torail PRSTB 10.5 [tx RSTP gt]
-    ext N3 gb 11.0
-    torail PRST 11.0 [tx N3 gb]
+    foreach {dev y} {RST 10.5 DUM 11.0} {
+        via $dev gb
+        vwire m2 [tx $dev gb] [ty $dev gb] $y
+        via1 [tx $dev gb] $y
+    }
+    torail PRST 11.0 [tx DUM gb]
     torail VPR 10.05 12.95
     vwire m1 [tx PR1b gt] [ty PR1b gt] 16.5
     torail VPR 16.5 [tx PR1b gt]
