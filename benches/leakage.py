@@ -16,7 +16,7 @@ import startup
 # Each case scales every junction of one type; the reference is the kit's own.
 CASES = [("kit", None, 1.0), ("n_plus", "n_plus", 1 / 3), ("n_plus", "n_plus", 3.0),
          ("p_plus", "p_plus", 1 / 3), ("p_plus", "p_plus", 3.0)]
-PROCESSES = 4
+PROCESSES = 3
 GMIN = 1e-15  # as every command bench; BSIM4 adds gmin times the junction voltage to ibd and ibs
 
 # OTHER PIXELS
