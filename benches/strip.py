@@ -6,7 +6,7 @@ from common import (
 )
 
 STRIP_ROWS = (0, 1, 2, 3)
-SCHEMATIC_PIXEL = ROOT / "build" / "netlist" / "pixel.spice"
+DRAWN_PIXEL = ROOT / "build" / "layout" / "pixel_distributed.spice"  # make extract
 STRIP_SUPPLY = "vddps"
 
 
@@ -105,9 +105,13 @@ def measure_gains(where, code):
 def main():
     where = corner()
 
-    # the extracted strip brings no pixel subckt, so pixels 4 to 7 and the reference take the schematic's
+    # The extracted strip brings no pixel subckt. Pixels 4 to 7 and the reference take the drawn
+    # pixel's own extraction, because the schematic pixel reads about 2 dB above the drawn one at
+    # a code and would pull the median trim away from the strip's rows.
     if "pixel" not in subckts(netlist_text(where)):
-        where = dataclasses.replace(where, pixel=SCHEMATIC_PIXEL)
+        if not DRAWN_PIXEL.exists():
+            raise SystemExit(f"{DRAWN_PIXEL} is missing: run make extract")
+        where = dataclasses.replace(where, pixel=DRAWN_PIXEL)
     column = where.folder / "column_strip.spice"
     where.folder.mkdir(parents=True, exist_ok=True)
     column.write_text(strip_column(where.column.read_text(), netlist_text(where)))
