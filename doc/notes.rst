@@ -32,8 +32,9 @@ Pixel, pseudo-resistor bias and column line
   (replaced, see Start-up).
 - With the pseudo-resistor's wells on INV1's input, the VPR step coupled into that node through
   the gate-to-body capacitance and left 22 mV. The wells are on INV1's output now.
-- NMOS junction leakage at 70 C (about 200 fA) pushed INV1 85 mV off its trip point. A PMOS
-  junction device on INV1's input balances it. INV2 uses only PMOS in its output's well.
+- NMOS junction leakage at 70 C (about 200 fA) pushed INV1 85 mV off its trip point. The first
+  cut balanced it with a PMOS junction device on INV1's input (replaced, see Input reset in the
+  output well). INV2 uses only PMOS in its output's well.
 - The row follower's gate charge stepped the anti-alias node by -8.7 mV at each selection. The
   first cut returned the charge with a 2.6 fF MIM capacitor from SEL to the node (replaced, see
   Start-up).
@@ -381,9 +382,9 @@ The figures below are from the extracted pixel at tt (chain, startup) or the ext
   0.64 um2 drawn, n+ 0.61 against 0.37 um2 with the balance junction at 0.9 um). With -d each
   terminal gets its own share. On that extraction X sat 24 mV off at ss_hot, because the drawn
   junction perimeters differ from the schematic's formulas; a balance junction of 0.9 um
-  instead of 1.05 um brings it within 1 mV at ss_hot and ff_hot. The start-up at 70 C stays
-  open on signoff's extraction, and signoff/junctions.toml runs it on the extraction with -d
-  (layout/extract.tcl).
+  instead of 1.05 um brings it within 1 mV at ss_hot and ff_hot. The start-up at 70 C stayed
+  open on signoff's extraction until the reset moved into the output well (Input reset in the
+  output well).
 - With the junctions balanced, ss_hot was still 4.9 mV off over the window and was ready only at
   487 us. The VPR step at the end of FAST puts charge into X through the drawn wiring, 0.05 fF
   directly and 0.13 fF into the first pseudo-resistor's middle node, which shares it with X over
@@ -896,10 +897,11 @@ transient of 2.59 ms, and make tone-5k 45 minutes (48) for one transient of 2.33
 Leakage case
 ------------
 
-INV1's input X is held at DC only by the first pseudo-resistor, so at 70 C its level rests on the
-n+ junctions on X (the reset switch and its dummy, to VSS) cancelling the p+ junctions of the
+INV1's input X is held at DC only by the first pseudo-resistor. Before the reset moved into the
+output well (Input reset in the output well, below), its level at 70 C rested on the n+
+junctions on X (the reset switch and its dummy, to VSS) cancelling the p+ junctions of the
 balance device (to VDDP). The kit's junction saturation currents are the same at every process
-corner, so no corner varies that balance. The leakage testbench (signoff/column.toml, leakage)
+corner, so no corner varies such a balance. The leakage testbench (signoff/column.toml, leakage)
 scales the junctions instead. In each case every n+ junction of the pixel (the NMOS drains and
 sources, to the substrate) or every p+ junction (the PMOS drains and sources, to their wells)
 carries a third or three times the kit's current, one type at a time, and the kit's own case is
@@ -1118,3 +1120,468 @@ ss_hot, ff_hot and tt (the design before the new input):
 A corner of the testbench took 2.6 (tt) and 3.0 (ss_hot, ff_hot) CPU-minutes and about a minute
 of wall time, with up to four ngspice runs at once. A start-up transient of the deck took 22 s
 at ss_hot when it ran alone.
+
+Input reset in the output well
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+INV1's input X now carries only gates, Cin's top plate and p+ diffusions inside the first
+pseudo-resistor's n-well, which is tapped to INV1's output Y. The reset switch is a
+pfet_01v8_lvt from X to Y with its gate on PRSTB and its body on Y. Its dummy is the same device
+with its gate on PRST and its source and drain on X. The balance device is gone. X sits within
+0.02 mV of Y at the operating point at every corner (chain's inv1_out_minus_in_mv), so no
+junction on X has a voltage across it, and the bias no longer rests on two leakages cancelling.
+The pixel keeps its ports. The reference pixel holds PRST at VDDD and PRSTB at VSS, which turns
+its switch fully on.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device
+     - size
+     - reason
+   * - reset switch
+     - pfet_01v8_lvt, W=0.42 L=0.35
+     - the kit's smallest lvt PMOS, for the least channel and overlap charge, and lvt so that it
+       turns on with its gate at VSS and X at 0.36 to 0.42 V
+   * - dummy
+     - pfet_01v8_lvt, W=0.42 L=0.35
+     - the kit's lvt PMOS starts at L=0.35, so there is no half-size lvt dummy, and a standard-Vt
+       dummy leaks into Y (below)
+   * - CF
+     - 2.3 um square (was 2.45)
+     - puts the trim back at codes 9 and 10 after the junctions on Y cost 0.8 dB
+
+The switch and the dummy sit left of the first pseudo-resistor in one n-well, which now runs from
+the switch to the pseudo-resistor's tap. X runs on one metal1 strap from the switch's drain over
+the dummy to the pseudo-resistor's X end, and drops to INV1's gates on the old metal1 track. The
+two gates are contacted below the devices and drop on metal2 across that track to the PRSTB and
+PRST tracks. The switch's source reaches Y on metal2. N3, N4 and the balance device are gone, and
+the pseudo-resistor moved 2.9 um to the east.
+
+Failures met on the way:
+
+- With no dummy the switch leaves +0.83 mV on X at the end of PRST at ss_cold_hv (code 8) and
+  +1.18 mV after TRIM moves from 8 to 4. FAST does not take all of the second away: X is still
+  0.094 mV off when FAST ends, against 0.027 mV for the pixel before the change, and the
+  anti-alias node, about 200 times X through INV1 and C2/CF, then carries the difference for
+  tens of ms at 0 C. The pixel keeps a dummy.
+- A standard-Vt dummy (pfet_01v8, W=0.42 L=0.15) never turns on, but the kit's pfet_01v8 has
+  about 30 times the lvt device's sidewall junction current. At 70 C each of its diffusions
+  conducts 1.63 pS to the well at zero bias, against 0.30 pS for an lvt diffusion of the same
+  size, and ss and ff alike (operating point of a lone device). A conductance from X to Y acts
+  beside the pseudo-resistor and is multiplied by INV1's gain as the pseudo-resistor is, so the
+  high-pass corner doubled: 36.5 Hz at ss_hot (code 10) and 40.4 Hz at ff_hot (code 8) on the
+  schematic with wire loads estimated from the extraction before the change, against 17.4 and
+  20.7 Hz with no dummy. Drawn, it read 57.2 and 59.7 Hz on signoff's extraction and 35.2 and
+  38.9 Hz with each terminal's own junctions, over the 30 Hz budget. The dummy is lvt now
+  (24.1 Hz at ff_hot on the same schematic).
+- Every p+ diffusion on X inside Y's well adds its junction capacitance from X to Y, which
+  INV1's gain multiplies like INV1's own Cgd. At tt and code 8 the gain from E to the anti-alias
+  node fell by 0.87 dB on signoff's extraction, 0.71 dB of it from the dummy, whose terminal
+  carries the node's whole diffusion in Magic's netlist. With each terminal's own junctions the
+  same pixel read 0.32 dB higher. The trim went to code 15 at ss_hot, the end of its range. CF
+  from 2.45 to 2.3 um brings the untrimmed gain at code 8 back to 41.83 dB at ss and 27 C
+  (41.80 dB before the change) and the trim to codes 9 to 10.
+- The step on X depends on the column around the pixel. The same schematic variant read +0.82
+  and +1.23 mV after a change to code 4 at ss_cold_hv, once among schematic pixels and once among
+  extracted ones. Every injection figure here comes from a column of extracted pixels.
+- At ff_hot the high-pass corner is 32.3 Hz on signoff's extraction (chain), over the 30 Hz of
+  the architecture's noise budget (which names ss_hot, 27.7 Hz). It depends on Magic's
+  double-counted diffusion: the dummy's source is written with the whole X node's 0.487 um2 and
+  5.68 um of p+ (each terminal's own is 0.122 um2 and 1.42 um). With each terminal's own
+  junctions the same pixel reads 22.3 Hz at ff_hot and 19.0 Hz at ss_hot, against 30.2 and
+  26.4 Hz on signoff's extraction (scratch whole-column deck, E to the anti-alias node, codes 9
+  and 10). The noise row holds with it (8.81 uVrms at ff_hot).
+
+Reset and trim change
+^^^^^^^^^^^^^^^^^^^^^
+
+A whole-column deck with the sequencer (kept outside the project) puts pixel variants in the
+rows of one column and moves TRIM from 8 to 4 at 300 us after the supply ramp, which re-arms PRST
+for a frame and FAST for four slots. Rows 0 and 1 hold the extracted pixel from before the change,
+rows 2, 3, 6 and 7 this pixel as signoff extracts it, row 4 the same with each terminal's own
+junctions, and row 5 this pixel without its dummy. The step is the change of X from 0.3 us before
+PRST falls to 1 us after, and the anti-alias figure is its level 70 us after FAST ends, less the
+pixel before the change, in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+     - ss_cold_rlow
+     - ss_cold_hv
+   * - X - Y at the end of PRST after power-up, code 8 (mV)
+     - +0.007
+     - -0.024
+     - +0.002
+   * - X - Y 10 us and 0.3 us before PRST ends after the change to code 4 (mV)
+     - +0.20, +0.07
+     - +0.11, +0.02
+     - +0.19, +0.06
+   * - same for the pixel before the change (mV)
+     - 0.000, 0.000
+     - 0.000, 0.000
+     - 0.000, 0.000
+   * - step on X at the end of PRST, code 8 (mV)
+     - +0.12
+     - +0.16
+     - +0.21
+   * - step on X at the end of PRST, code 4 (mV)
+     - +0.17
+     - +0.20
+     - +0.43
+   * - same for the pixel before the change, code 8 and 4 (mV)
+     - +0.18, +0.20
+     - +0.25, +0.27
+     - +0.07, +0.24
+   * - same without the dummy, code 8 and 4 (mV)
+     - +0.32, +0.41
+     - +0.32, +0.39
+     - +0.83, +1.18
+   * - X off its operating point when FAST ends, code 4 (mV)
+     - +0.027
+     - +0.010
+     - +0.028
+   * - same for the pixel before the change, without the dummy (mV)
+     - +0.030, +0.073
+     - +0.007, +0.044
+     - +0.027, +0.094
+   * - anti-alias node 70 us after FAST, code 4, less the pixel before the change (mV)
+     - +0.84 to +0.86
+     - +0.94 to +1.00
+     - +1.23 to +1.31
+   * - same without the dummy (mV)
+     - +3.48
+     - +0.50
+     - +6.26
+
+The switch closes the reset within PRST at every case. After power-up X - Y is within 0.03 mV at
+the end of the frame. After the change to code 4, X follows INV1's trip point down through the
+switch, which X - Y and X's slope put near 10 MOhm at 0 C and 0.36 V on X. X then trails Y by
+0.1 to 0.2 mV over the frame's last 20 us and by 0.02 to 0.07 mV at its end, where the NMOS
+switch before the change held them equal. X still moves by 0.06 to 0.18 mV in the frame's last
+10 us, the same in every row, because INV1 with its input on its output settles slowly. FAST
+takes X to within 0.03 mV of its operating point, as close as before the change. In absolute
+terms every row's anti-alias node is 7 to 13 mV below its operating point 70 us after FAST, the
+pixel before the change included, from the kick that VPR's return gives Y at the end of FAST,
+which every row shares.
+
+Results after the change
+^^^^^^^^^^^^^^^^^^^^^^^^
+
+All on signoff's own extraction of the pixel, one bench at one corner at a time. The leakage
+testbench (``signoff sim signoff/column.toml leakage --corner C``), as the table in Leakage case:
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - corner
+     - trim code
+     - gain_1k (dB)
+     - ready (us)
+     - INV1 output less input (mV)
+   * - kit
+     - ss_hot
+     - 10
+     - 42.176
+     - 148.7
+     - -0.008
+   * - n_plus x1/3
+     - ss_hot
+     - 10
+     - 42.176
+     - 148.7
+     - -0.009
+   * - n_plus x3
+     - ss_hot
+     - 10
+     - 42.176
+     - 148.7
+     - -0.009
+   * - p_plus x1/3
+     - ss_hot
+     - 10
+     - 42.176
+     - 148.7
+     - -0.014
+   * - p_plus x3
+     - ss_hot
+     - 10
+     - 42.175
+     - 148.7
+     - +0.004
+   * - kit
+     - ff_hot
+     - 9
+     - 41.374
+     - 148.0
+     - -0.012
+   * - n_plus x1/3
+     - ff_hot
+     - 9
+     - 41.374
+     - 148.0
+     - -0.012
+   * - n_plus x3
+     - ff_hot
+     - 9
+     - 41.374
+     - 148.0
+     - -0.012
+   * - p_plus x1/3
+     - ff_hot
+     - 9
+     - 41.374
+     - 148.0
+     - -0.016
+   * - p_plus x3
+     - ff_hot
+     - 9
+     - 41.374
+     - 148.0
+     - +0.001
+   * - kit
+     - tt
+     - 9
+     - 41.939
+     - 147.3
+     - +0.004
+   * - n_plus x1/3
+     - tt
+     - 9
+     - 41.937
+     - 147.3
+     - +0.005
+   * - n_plus x3
+     - tt
+     - 9
+     - 41.937
+     - 147.3
+     - +0.005
+   * - p_plus x1/3
+     - tt
+     - 9
+     - 41.937
+     - 147.3
+     - +0.005
+   * - p_plus x3
+     - tt
+     - 9
+     - 41.939
+     - 147.3
+     - +0.005
+   * - kit
+     - ss_cold
+     - 10
+     - 41.615
+     - 175.6
+     - +0.016
+   * - n_plus x1/3
+     - ss_cold
+     - 10
+     - 41.615
+     - 175.6
+     - +0.015
+   * - n_plus x3
+     - ss_cold
+     - 10
+     - 41.615
+     - 175.6
+     - +0.016
+   * - p_plus x1/3
+     - ss_cold
+     - 10
+     - 41.614
+     - 175.6
+     - +0.015
+   * - p_plus x3
+     - ss_cold
+     - 10
+     - 41.615
+     - 175.6
+     - +0.016
+
+Every case now trims to the same code and gain within 0.002 dB at each corner, INV1 sits within
+0.02 mV of its trip point, and the start-up is set by VPR except at ss_cold, where the anti-alias
+node sets it. leak_gain and
+leak_startup are met at ss_hot and ff_hot.
+
+The other testbenches that hold the pixel (``signoff sim signoff/column.toml BENCH --corner C``,
+with ``--samples 0 -j 1`` for chain and model):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - testbench
+   * - trim code (before the change)
+     -
+     - 9 (9)
+     - 10 (10)
+     - 10 (10)
+     - 9 (8)
+     - chain
+   * - gain_1k (dB)
+     - 39 to 45
+     - 41.94
+     - 41.61
+     - 42.17
+     - 41.36
+     - chain
+   * - noise (uVrms)
+     - 25
+     - 8.52
+     - 12.04
+     - 9.25
+     - 8.81
+     - chain
+   * - droop at 5 kHz (dB)
+     - -3
+     - -1.39
+     - -1.95
+     - -1.83
+     - -1.21
+     - chain
+   * - upper corner (kHz)
+     - 5 to 10
+     - 8.00
+     - 6.46
+     - 6.81
+     - 8.67
+     - chain
+   * - high-pass corner (Hz)
+     -
+     - 4.7
+     - 3.3
+     - 27.7
+     - 32.3
+     - chain
+   * - INV1 output less input, rows 0 to 7 (mV)
+     -
+     - +0.004 to +0.005
+     - +0.001 to +0.016
+     - -0.006
+     - -0.012
+     - chain
+   * - start-up (us)
+     - 200
+     - 147.3
+     - 177.6
+     - 152.0
+     - 148.0
+     - startup
+   * - settling (us)
+     - 5.4
+     - 1.19
+     - 1.24
+     - 1.35
+     - 1.01
+     - settle
+   * - model against transistors, worst row (dB)
+     - 0.5
+     - 0.004
+     - 0.001
+     - 0.002
+     - 0.012
+     - model
+   * - model noise, and sampled at 6 dB (uVrms)
+     -
+     - 8.53, 11.78
+     - 12.05, 15.44
+     - 9.26, 12.25
+     - 8.85, 11.97
+     - model
+   * - phase margin, regulator (deg)
+     - 45
+     - 68.7
+     - 67.8
+     - 66.8
+     - 81.6
+     - stab_preg
+   * - phase margin, pseudo-resistor bias (deg)
+     - 45
+     - 78.7
+     - 79.8
+     - 79.3
+     - 77.7
+     - stab_prbias
+
+The whole column at tt (``signoff sim signoff/column.toml column --corner tt``) read every row
+correctly at every gain code (rows_ok 8), with 0.119 uW a pixel from VDDP and 90.5 uW for the
+column from VDD.
+
+The start-up at the crossings (``signoff sim signoff/crossings.toml startup --corner C``) was
+ready at 185.0 us (ss_cold_hv), 147.3 us (ff_hot_lv), 174.3 us (ss_cold_rlow) and 150.0 us
+(ff_hot_rhigh), so every start-up row is now met on signoff's own extraction and the stand-in
+configuration with each terminal's own junctions is gone. At ss_cold_hv the anti-alias nodes
+were 5.8 to 7.1 mV off when FAST ended and within 5 mV from 185 us on.
+
+The mismatch run of the chain at ss_cold (``signoff sim signoff/column.toml chain --corner
+ss_cold --samples 30 -j 3``) kept all 30 samples in range (trim_yield 30 of 30, codes 9 and 10,
+gain 41.38 to 41.74 dB), and the sigma of COLB - REFL over the samples is 4.63 mV against the
+5 mV budget (4.73 mV before the change).
+
+Layout
+^^^^^^
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - after
+     - before
+     - from
+   * - pixel
+     - 32.0 um x 32.0 um
+     - 32.0 um x 32.0 um
+     - make layout
+   * - extracted wiring, a pixel and the strip (fF)
+     - 264.6, 1096.8
+     - 263.8, 1093.6
+     - strip (pex)
+   * - VPR into X and into Z (fF)
+     - 0.034, 0.028
+     - 0.050, 0.028
+     - extracted pixel
+   * - PRSTB and PRST into X (fF)
+     - 0.31, 0.19
+     - 0.26, 0.016
+     - extracted pixel
+   * - X to Y wiring (fF)
+     - 1.49
+     - 1.43
+     - extracted pixel
+   * - VPR to PRSTB and to PRST (fF)
+     - 1.58, 0.19
+     - 1.58, 0.21
+     - extracted pixel
+   * - OUT and AA into Z (fF)
+     - 1.85, 0.66
+     - 1.94, 0.66
+     - extracted pixel
+   * - gain at 1 kHz after trim, each drawn pixel of the strip (dB)
+     - 41.76 to 41.77 (tt), 41.61 (ss_cold), 41.87 to 41.88 (ss_hot), 41.21 to 41.22 (ff_hot)
+     - 41.28 to 41.29 (tt), 40.58 to 40.59 (ss_cold), 41.27 to 41.28 (ss_hot), 41.44 to 41.45 (ff_hot)
+     - strip
+
+The switch's gate contact sits beside its drain on the X strap, and its metal2 drop crosses the
+X track. The dummy's gate does the same for PRST. PRSTB rises as PRST falls, so the two
+couplings leave a net 0.12 fF from PRSTB into X. The metal4 shields are as before.
+
+The strip testbench missed its row at first. With the schematic pixel in rows 4 to 7 and the
+reference, the trim picked codes 4, 1, 1 and 5 (tt, ss_cold, ss_hot, ff_hot) and the drawn pixels
+read 38.17 dB at ss_cold, below 39 dB. The schematic pixel now reads about 2 dB above the drawn
+one at a code (1.5 dB before the change), since the junctions on X, which INV1's gain now
+multiplies, come in the schematic only with its formula areas and without wiring. The median
+of the eight rows then sat well above the drawn pixels. The other rows now take the drawn
+pixel's own extraction (layout/extract.tcl, each terminal's own junctions), which reads about
+0.3 dB above signoff's, and the trim picks code 8 at every corner. The strip figures above are from
+``signoff run signoff/strip.toml -j 3``, which passed whole (DRC, LVS, extraction, the strip row
+and the planted via fault).

@@ -58,7 +58,7 @@ while AMP is asserted; the N half does the reverse.
 After RST_N is released, and after every change of the synchronised TRIM code, the pixels are
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
 During FAST the pseudo-resistor bias VPR sits 0.38 to 0.47 V below its own level, and it is back
-within 5 mV of it 6 to 8 us after FAST ends, so the column is ready about 150 to 180 us after the
+within 5 mV of it 6 to 8 us after FAST ends, so the column is ready about 150 to 185 us after the
 supply ramp.
 
 ## Layout
@@ -75,70 +75,75 @@ are from the clean run named below (signoff/strip.toml).
 | strip, four pixels and two dummy end cells | 32.0 um x 145.2 um, 4646.4 um2 | strip (lvs) |
 | DRC, the kit's KLayout deck and Magic | clean, pixel and strip | strip (drc) |
 | LVS, netgen against the schematic | match, pixel and strip | strip (lvs) |
-| extracted wiring, capacitance only | 263.8 fF a pixel, 1093.6 fF the strip | strip (pex) |
-| VPR coupling into INV1's and INV2's inputs | 0.0496 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
-| gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.28 to 41.29 (tt), 40.58 to 40.59 (ss_cold), 41.27 to 41.28 (ss_hot), 41.44 to 41.45 (ff_hot) dB | strip |
+| extracted wiring, capacitance only | 264.6 fF a pixel, 1096.8 fF the strip | strip (pex) |
+| VPR coupling into INV1's and INV2's inputs | 0.034 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
+| PRSTB and PRST coupling into INV1's input | 0.31 fF and 0.19 fF | extracted pixel |
+| gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.76 to 41.77 (tt), 41.61 (ss_cold), 41.87 to 41.88 (ss_hot), 41.21 to 41.22 (ff_hot) dB | strip |
 
-The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3 and
-keeps the other rows schematic. Their gain sits 0.7 to 1 dB below the column's rows in the
-results below, because the production trim takes the median of all eight rows and the
-schematic pixels read about 1.5 dB higher than the drawn ones at the same code.
+The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3. The
+other rows and the reference pixel take the pixel's own extraction with each terminal's own
+junctions (layout/extract.tcl), because the schematic pixel reads about 2 dB above the drawn one
+at a code and would pull the production trim, the median of all eight rows, away from the
+strip's rows.
 
 ## Results
 
-Figures from ngspice, from one run of `make test` on a clean clone: the testbenches named in
-signoff/column.toml, over the four locked corners (tt; ss_cold: ss, 0 C, 1.62 V, passives high;
-ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot: ff, 70 C, 1.98 V, passives low). Every pixel of
+Figures from ngspice: the testbenches named in signoff/column.toml, over the four locked corners
+(tt; ss_cold: ss, 0 C, 1.62 V, passives high; ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot:
+ff, 70 C, 1.98 V, passives low). Every pixel of
 the column, the reference pixel included, is the netlist that signoff extracts from the drawn
 pixel (extracted); the other blocks are schematic with estimated wire loads. Each corner trims at
-27 C and 1.8 V with its own process, as in production. The full table is
-build/signoff/column/spec/table.md after a run.
+27 C and 1.8 V with its own process, as in production. The testbenches that hold the pixel were
+run one at a time at each corner on this version (`signoff sim`, design notes, Input reset in the
+output well); the column testbench ran at tt only, and its rows at the other three corners, with
+stab_colbuf and stab_scamp, are from one run of `make test` on a clean clone of the version
+before the new input. The full table is build/signoff/column/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | testbench |
 |---|---|---|---|---|---|---|
 | rows read correctly at every gain code, whole column with sequencer | 8 | 8 | 8 | 8 | 8 | column |
-| trim code found at 27 C and 1.8 V | | 9 | 10 | 10 | 8 | chain |
-| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 42.02 | 41.56 | 42.42 | 42.02 | chain |
-| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.53 | 12.05 | 9.25 | 8.57 | chain |
-| gain at 5 kHz against 1 kHz | at least -3 dB | -1.40 | -1.98 | -1.84 | -1.22 | chain |
-| upper -3 dB corner (stretch) | 5 to 10 kHz | 7.97 | 6.40 | 6.78 | 8.63 | chain |
-| high-pass corner (printed) | | 4.7 Hz | 3.4 Hz | 18.0 Hz | 22.0 Hz | chain |
-| settling to 1 mV after a row step of 1.41 to 1.52 V (18 dB) | 5.4 us | 1.24 | 1.24 | 1.38 | 1.01 | settle |
-| start-up to ready, VPR included | 200 us | 147.3 | 176.3 | open | open | startup |
-| start-up, pixel extracted with its own junctions (stand-in) | 200 us | | | 152.0 | 148.0 | startup (junctions) |
-| pixel power from VDDP | 6 uW | 0.12 | | | | column |
+| trim code found at 27 C and 1.8 V | | 9 | 10 | 10 | 9 | chain |
+| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 41.94 | 41.61 | 42.17 | 41.36 | chain |
+| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.52 | 12.04 | 9.25 | 8.81 | chain |
+| gain at 5 kHz against 1 kHz | at least -3 dB | -1.39 | -1.95 | -1.83 | -1.21 | chain |
+| upper -3 dB corner (stretch) | 5 to 10 kHz | 8.00 | 6.46 | 6.81 | 8.67 | chain |
+| high-pass corner (printed) | | 4.7 Hz | 3.3 Hz | 27.7 Hz | 32.3 Hz | chain |
+| settling to 1 mV after a row step of 1.38 to 1.51 V (18 dB) | 5.4 us | 1.19 | 1.24 | 1.35 | 1.01 | settle |
+| start-up to ready, VPR included | 200 us | 147.3 | 177.6 | 152.0 | 148.0 | startup |
+| leakage cases: gain after trim, ready, worst of five (column of one pixel) | 39 to 45 dB, 200 us | 41.94, 147.3 | 41.61, 175.6 | 42.18, 148.7 | 41.37, 148.0 | leakage |
+| pixel power from VDDP | 6 uW | 0.119 | | | | column |
 | column power from VDD | 250 uW | 90.5 | | | | column |
 | phase margin: column buffer (deg) | 45 | 78.8 | 84.9 | 80.9 | 70.9 | stab_colbuf |
 | phase margin: SC amplifier halves, every gain code (deg) | 45 | 79.9 | 83.0 | 81.7 | 77.5 | stab_scamp |
-| phase margin: regulator at codes 0 and 15 (deg) | 45 | 68.5 | 67.8 | 66.6 | 80.6 | stab_preg |
+| phase margin: regulator at codes 0 and 15 (deg) | 45 | 68.7 | 67.8 | 66.8 | 81.6 | stab_preg |
 | phase margin: pseudo-resistor bias, FAST on and off (deg) | 45 | 78.7 | 79.8 | 79.3 | 77.7 | stab_prbias |
 
-The start-up at 70 C is open on the pending list because of the extraction, not the circuit.
-Magic's ext2spice, as signoff runs it, gives a transistor whose source and drain share a node the
-diffusion of the whole node while the node's other devices keep their own, so the junctions on
-INV1's input count twice. Their leakage then puts INV1 45 mV off its trip point (chain prints
-inv1_out_minus_in_mv), and the anti-alias nodes drift for ms after FAST (600 us, not settled).
-signoff/junctions.toml runs the start-up on the same layout, extracted by layout/extract.tcl
-with each terminal's own junctions (ext2spice -d), and holds it there at ss_hot and ff_hot.
+Every diffusion on INV1's input lies in the well on INV1's output, so no junction leaks into
+it, and INV1 sits within 0.02 mV of its trip point at every corner (chain prints
+inv1_out_minus_in_mv). The leakage testbench scales every n+ or p+ junction of the pixel to a
+third and to three times the kit's current, and each case keeps the trim code, the gain within
+0.002 dB and the start-up time of the kit's own case. Magic's ext2spice, as signoff runs it,
+gives the reset dummy, whose source and drain share INV1's input, the diffusion of the whole
+node. That moves the high-pass corner at 70 C (32.3 Hz at ff_hot, about 22 Hz with each
+terminal's own junctions from layout/extract.tcl) but no row.
 
 The mismatch run takes 30 fixed-seed samples at ss_cold, each trimmed on its own (chain). All 30
 keep every row within 37 to 47 dB and COL inside the column buffer's input range, against the
-limit of 28, and the sigma of COLB - REFL over the samples is 4.73 mV against the architecture's
-budget of 5 mV. Each sample's trim decks and its measurement deck see one mismatch draw: the
-chain testbench repeats the trim's operating point and compares COLB - REFL in both decks.
+limit of 28, and the sigma of COLB - REFL over the samples is 4.63 mV against the architecture's
+budget of 5 mV (one run on this version). Each sample's trim decks and its measurement deck see
+one mismatch draw: the chain testbench repeats the trim's operating point and compares COLB -
+REFL in both decks.
 
-The untrimmed gain at code 8 spreads from 41.80 dB (ss) to 41.90 dB (ff) at 27 C. The column
-power is 81 to 101 uW at the other corners (column, not a limit there).
+The untrimmed gain at code 8 spreads from 41.76 dB (ff) to 41.83 dB (ss) at 27 C. The column
+power is 81 to 101 uW at the other corners (column, version before the new input, not a limit
+there).
 
 Beside the locked corners, signoff/crossings.toml runs the start-up and the four loops at four
 crossings that the specification's ranges allow: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V with
 the passives low, ss at 0 C and 1.62 V with the passives low, and ff at 70 C and 1.98 V with the
-passives high. Every loop keeps at least 64.9 deg of phase margin there. The column is ready at
-172.9 us at ss_cold_rlow. At ss_cold_hv the anti-alias nodes settle about 5 mV from their
-operating point (open, with three recorded attempts), and the two 70 C crossings are open for the
-extraction's junctions as above. On the extraction with its own junctions they were ready at
-147.3 us (ff_hot_lv) and 150.0 us (ff_hot_rhigh) in a run of the stand-in with those corners
-added, which CI leaves out for its time. The pixel
+passives high. Every loop keeps at least 64.9 deg of phase margin there (make test, version
+before the new input). The column is ready at 185.0 us (ss_cold_hv), 147.3 us (ff_hot_lv),
+174.3 us (ss_cold_rlow) and 150.0 us (ff_hot_rhigh) on signoff's own extraction. The pixel
 chain (gain, noise, droop) held at every crossing in a run on the schematic, before the pixel was
 drawn; the figures are in the design notes.
 
@@ -157,16 +162,16 @@ model) compares it with the transistor chain at the chain's own trim code. The d
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.001 | 0.003 | 0.001 | 0.023 | model |
-| input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.54 | 12.06 | 9.26 | 8.60 | model |
-| input-referred noise as the ADC samples it, 6 dB code, estimate (uVrms) | | 11.75 | 15.40 | 12.21 | 11.61 | model |
+| model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.004 | 0.001 | 0.002 | 0.012 | model |
+| input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.53 | 12.05 | 9.26 | 8.85 | model |
+| input-referred noise as the ADC samples it, 6 dB code, estimate (uVrms) | | 11.78 | 15.44 | 12.25 | 11.97 | model |
 
-The figures from the model alone are the noise by source (INV1 7.07, VDDP 4.76, INV2 to the
-buffer 0.46, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
-yield. `make array-yield` draws 20,000 pixels from the model's block figures over the 30 mismatch
-samples at ss_cold, trims each column of eight as production does, and judges each pixel at its
-column's code. In one run (seed 1) every pixel was within 37 to 47 dB (41.25 to 41.78 dB) with COL
-inside the buffer's input range. The gain figures in the model row are from one run of the model
+The figures from the model alone are the noise by source (INV1 7.06, VDDP 4.76, INV2 to the
+buffer 0.48, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
+yield, which has not been rerun since the new input. `make array-yield` draws 20,000 pixels from
+the model's block figures over the 30 mismatch samples at ss_cold, trims each column of eight as
+production does, and judges each pixel at its column's code. In one run (seed 1) every pixel was
+within 37 to 47 dB (41.25 to 41.78 dB) with COL inside the buffer's input range. The gain figures in the model row are from one run of the model
 testbench at each corner on the extracted pixel; the design notes name the runs.
 
 The sampled noise folds the model's spectrum at the frame rate and adds the kT/C of the SC
@@ -213,9 +218,9 @@ the sky130A PDK under $PDK_ROOT. .ci/run installs the Python packages (numpy, nu
 | blocks/ | SPICE subcircuits, one block a file, and the column and macro compositions |
 | xschem/ | transistor leaf cells of the blocks |
 | rtl/ | the sequencer |
-| layout/ | Magic script of the pixel and the strip, the pixel's extraction with its own junctions, the strip plot |
+| layout/ | Magic script of the pixel and the strip, the pixel's extraction with each terminal's own junctions, the strip plot |
 | benches/ | ngspice decks and command testbenches |
 | pappixelcolumn/ | trim search, measurements, ngspice runner, the model of the pixel chain |
 | tests/ | pytest, with cases/ (decks the tests run) and faults/ (planted faults) |
-| signoff/ | column.toml, crossings.toml, strip.toml, junctions.toml, the locked limits and the pending list |
+| signoff/ | column.toml, crossings.toml, strip.toml, the locked limits and the pending list |
 | doc/ | design review, design notes and the strip plot |
