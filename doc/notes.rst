@@ -1162,9 +1162,9 @@ Failures met on the way:
 
 - With no dummy the switch leaves +0.83 mV on X at the end of PRST at ss_cold_hv (code 8) and
   +1.18 mV after TRIM moves from 8 to 4. FAST does not take all of the second away: X is still
-  0.094 mV off when FAST ends, against 0.027 mV for the pixel before the change, and the
-  anti-alias node, about 200 times X through INV1 and C2/CF, then carries the difference for
-  tens of ms at 0 C. The pixel keeps a dummy.
+  0.094 mV off when FAST ends, against 0.027 mV for the pixel before the change and 0.028 mV
+  with the dummy, and the anti-alias node, about 200 times X through INV1 and C2/CF, then
+  carries the difference for tens of ms at 0 C. The pixel keeps a dummy.
 - A standard-Vt dummy (pfet_01v8, W=0.42 L=0.15) never turns on, but the kit's pfet_01v8 has
   about 30 times the lvt device's sidewall junction current. At 70 C each of its diffusions
   conducts 1.63 pS to the well at zero bias, against 0.30 pS for an lvt diffusion of the same
