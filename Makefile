@@ -52,8 +52,8 @@ build/layout/strip.gds: layout/strip.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null
 
-# The pixel extracted with each terminal's own junctions, for the tone runs and
-# for figures that Magic's double-counted diffusion would move
+# The pixel extracted with each terminal's own junctions, which every sign-off
+# configuration simulates (extracted) and the tone runs use
 extract: build/layout/pixel_distributed.spice
 
 build/layout/pixel_distributed.spice: layout/extract.tcl build/layout/strip.gds

@@ -385,3 +385,122 @@ no fault in the prbias loop or in the chain testbench's single draw.
      - low
      - The claim is dropped. The startup row carries the figure.
      - column
+
+Review of the drawn pixel and the model
+---------------------------------------
+
+The drawn pixel, its two extractions (the sign-off's and the one with each terminal's own
+junctions), the model and one whole sign-off run on a clean clone were read by one more reviewer,
+who also simulated the pixel's operating point under injected leakage and folded the chain's
+noise spectra at the frame rate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - TR1
+     - INV1's input X was held only by the first pseudo-resistor, and its bias at 70 C rested on
+       the n+ junctions of the NMOS reset switch and its dummy (to VSS) cancelling the p+
+       junctions of a balance device (to VDDP). The kit gives the junctions one saturation
+       current at every corner, so no corner varied that ratio. At ss_hot, code 10, an extra
+       +200 fA on X put INV1 110 mV off its trip point, and +2 pA took the gain to 37.9 dB. The
+       balance had been tuned to the drawn perimeters.
+     - high
+     - Every diffusion on X now lies in the first pseudo-resistor's well, which sits at INV1's
+       output Y: a PMOS reset switch and its dummy, and the balance device is gone. The
+       junctions on X have no voltage across them at the operating point.
+     - leakage (leak_gain, leak_startup at ss_hot and ff_hot, each junction type at a third and
+       three times the kit's current); startup at every corner and crossing on the sign-off's
+       extraction
+   * - TR2
+     - The noise row integrates .noise at COLB, but each row is sampled once a frame behind a
+       corner of 6.4 to 8.6 kHz, so noise above 5.8 kHz folds into the band: about 11.6 (tt) to
+       15.2 uVrms (ss_cold) against 8.5 to 12.1 from .noise, plus the SC amplifier's kT/C.
+     - medium
+     - The .noise row stays. The model prints an estimate as sampled beside it (the spectrum
+       folded at the frame rate up to its 40 dB point, plus kT/C), which gates nothing.
+     - model (sampled_noise_uvrms at each gain code, every corner); tests/test_sampled_noise.py
+   * - TR3
+     - The 'tool:' row on the start-up at 70 C was true but was TR1 seen through an extraction,
+       and it kept a stand-in configuration with its own extraction in CI.
+     - medium
+     - With TR1 fixed the start-up at every corner and crossing was met on the sign-off's own
+       extraction (148.7 to 177.0 us). The high-pass corner still depended on the double count,
+       which gives the dummy's terminal X's whole diffusion (32.3 Hz at ff_hot against 22.8 Hz
+       with each terminal's own), so every configuration that holds the pixel now signs off on
+       the extraction with each terminal's own junctions (extracted), and the stand-in
+       configuration and its row are gone.
+     - every testbench that holds the pixel, in column, crossings and strip
+   * - TR4
+     - The start-up at ss_cold_hv stayed open after three pump sizes, with no cause named.
+     - medium
+     - The cause was the pseudo-resistors' channel charge when VPR returns from its fast level
+       at the end of FAST, about 0.1 fC each on X and on Z at ss_cold_hv, which grows steeply
+       with the depth of the fast level. The pump that sets that depth swung VDDD, so the step
+       was deepest at 1.98 V. The pump now swings VDDP through an inverter on VDDP, which
+       makes the step about 0.45 V at every corner and crossing (design notes, Start-up).
+     - startup at ss_cold_hv (crossings)
+   * - TR5
+     - The CI time on the pending list (67 minutes, 375 CPU-minutes) came from a slowed machine;
+       a clean clone of the same version ran in 20 minutes and 112 CPU-minutes.
+     - low
+     - A fresh clean run is quoted in the README, and the pending row is gone while CI is within
+       30 minutes.
+     - .ci/run prints its wall and CPU time
+
+Review of the leakage-immune input
+----------------------------------
+
+The change of TR1 was reviewed before it was built, by one more reviewer with no part in it, on
+the schematic with wire loads estimated from the drawn pixel. It ran 16 simulations: the reset
+from the supply ramp and after TRIM changes at ss_cold, ss_cold_hv and ff_hot_rhigh, the charge
+on X when PRST ends, the operating point, gain and noise at ss_hot and ff_hot, electrode steps,
+and the start-up at ss_cold and ss_cold_hv beside the input before the change. It found X within
+0.2 mV of Y at the operating point at 70 C, the reset complete within PRST in every case, and
+noise unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - LI1
+     - The proposed half-size dummy (pfet_01v8_lvt, L=0.15) has no model: the kit's lvt PMOS
+       starts at L=0.35, and the switch is already the smallest lvt device.
+     - medium
+     - The dummy is the same device as the switch (W=0.42, L=0.35).
+     - every testbench that builds the pixel
+   * - LI2
+     - With no dummy the switch leaves 0.88 mV on X at the end of PRST at ss_cold_hv, and after
+       TRIM moves from 8 to 4 the anti-alias node stays 9.1 mV from the pixel before the change
+       70 us after FAST, against the 5 mV of the start-up row.
+     - medium
+     - The pixel keeps its dummy, which leaves +1.2 to +1.3 mV there on the extracted pixel.
+     - a whole-column deck with the TRIM change at ss_cold, ss_cold_rlow and ss_cold_hv,
+       recorded in the design notes (Reset and trim change); startup at every corner and
+       crossing from the supply ramp
+   * - LI3
+     - The full-size lvt dummy conducts in normal operation and adds capacitance from X to the
+       Y well, which INV1's gain multiplies: 0.4 dB less gain and a high-pass corner up to
+       22.4 Hz at 70 C. A standard-Vt dummy was proposed instead.
+     - low
+     - The standard-Vt dummy was drawn and failed: its sidewall junctions conduct about five
+       times the lvt device's at zero bias, which doubled the high-pass corner to 35 to 60 Hz
+       at 70 C. The dummy is lvt, and CF is 2.3 um instead of 2.45 um, which brings the trim
+       back to codes 8 to 10.
+     - chain (gain after trim, printed high-pass corner) at every corner
+   * - LI4
+     - The start-up at ss_cold_hv misses on the schematic with either input, from VPR's return at
+       the end of FAST.
+     - high
+     - Not in the input. Fixed in the pseudo-resistor bias (TR4).
+     - startup at ss_cold_hv (crossings)

@@ -283,13 +283,11 @@ Start-up
   kick above. The loop keeps 77.7 to 88.8 deg of phase margin at the four corners and 77.2 to
   88.8 deg at the crossings (``signoff sim signoff/column.toml stab_prbias --corner
   tt,ss_cold,ss_hot,ff_hot --schematic`` and the same on crossings.toml).
-- The extracted pixel has not been run with the new input stage, which is not drawn yet. With
-  the drawn pixel as it is (Magic's extraction with each terminal's own junctions, NMOS reset
-  switch and balance device) the pixel deck at ss_cold_hv gave +5.2 mV at 450 us with the old
-  pump (step 0.48 V, not ready in 600 us) and +3.3 mV with this one (step 0.38 V, ready at
-  174.9 us). On that netlist the drawn coupling of VPR into X (0.0496 fF) puts about 0.02 fC on
-  X at these steps, about 2.5 mV at AA by the weight above, so its margin is thinner than the
-  schematic's.
+- On the drawn pixel with the new input (signoff's extraction), the pump on VDDP gave ready at
+  150.0 (tt), 177.0 (ss_cold), 152.0 (ss_hot) and 150.0 us (ff_hot), and 177.0 (ss_cold_hv),
+  148.7 (ff_hot_lv), 176.3 (ss_cold_rlow) and 150.0 us (ff_hot_rhigh), from ``signoff sim
+  signoff/column.toml startup --corner C`` and the same on crossings.toml. At 0 C the
+  anti-alias nodes were 5.7 to 7.4 mV off when FAST ended and within 5 mV from about 177 us on.
 
 Settling and row memory
 -----------------------
@@ -1726,3 +1724,24 @@ pixel's own extraction (layout/extract.tcl, each terminal's own junctions), whic
 0.3 dB above signoff's, and the trim picks code 8 at every corner. The strip figures above are from
 ``signoff run signoff/strip.toml -j 3``, which passed whole (DRC, LVS, extraction, the strip row
 and the planted via fault).
+
+Extraction for sign-off
+^^^^^^^^^^^^^^^^^^^^^^^
+
+With the new input the start-up was met on signoff's own extraction at every corner and crossing
+(above), but two figures still depended on Magic's double count. The dummy's source and drain
+share X, so ext2spice without -d writes X's whole p+ area (0.487 um2 and 5.68 um) on one of its
+terminals beside the switch's and the pseudo-resistor's own. At zero bias every p+ diffusion on X
+is a conductance and a capacitance from X to Y, which INV1's gain multiplies. On signoff's
+extraction the high-pass corner at ff_hot read 32.3 Hz, over the architecture's 30 Hz budget, and
+the untrimmed gain about 0.3 dB less than with each terminal's own junctions.
+
+Every configuration that holds the pixel (column, crossings and strip) therefore simulates the
+extraction of layout/extract.tcl (ext2spice -d) through the pixel's extracted key, which signoff
+checks against the schematic. The pixel cell labels its inner nets with the schematic's flat
+names (xamp_x, xamp_y, xamp_z, out, aa, the pseudo-resistors' middle nodes and the followers'
+inner nodes), because the testbenches probe them by name and ngspice takes no net name with a
+slash. On that extraction ``signoff sim signoff/column.toml chain --corner ff_hot --samples 0 -j
+1`` gave a high-pass corner of 22.8 Hz and 41.54 dB after trim (code 8), and ``signoff sim
+signoff/column.toml startup --corner ss_cold`` and ``signoff sim signoff/crossings.toml startup
+--corner ss_cold_hv`` were ready at 179.0 and 178.3 us.

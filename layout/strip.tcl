@@ -469,10 +469,18 @@ proc draw_pixel {} {
     label_at SEL m1 31.8 4.3
     label_at E m3 31.14 21.2
 
-    # the anti-alias node, named for the start-up testbench's probes
-    pad m2 6.16 0.7 0.23 0.23
-    box 6.16um 0.7um 6.16um 0.7um
-    label aa c m2
+    # Inner nets named as in the schematic's flat netlist, so that the pixel's
+    # own extraction (layout/extract.tcl) gives every net a name that ngspice
+    # takes; each pad lies on the net's own wire.
+    foreach {name layer x y} {
+        aa m2 6.16 0.7  xamp_x m2 0.3 12.0  xamp_y m2 1.205 15.0  xamp_z m2 5.96 2.9  out m2 4.8 5.0
+        xamp_xpr1_m m1 13.345 15.02  xamp_xpr2_m m1 12.645 4.02  xlpf_xrow_s m1 22.945 2.5
+        xlpf_xsf_bs m1 23.645 26.92  xlpf_xsf_s1 m1 16.745 25.98  xlpf_xsf_s3 m1 16.745 28.22
+    } {
+        pad $layer $x $y 0.23 0.23
+        box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+        label $name c $layer
+    }
 }
 
 # DUMMY END CELLS
