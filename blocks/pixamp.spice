@@ -10,7 +10,7 @@ XPR1 X Y VPR pixamp_pr ; wells on Y, so the step of VPR after FAST couples into 
 * Gain is C2/CF, so the trim slope comes from INV1 alone and the process
 * spread of INV2 does not move the trim code.
 XC2 Z Y sky130_fd_pr__cap_mim_m3_1 W=4.3 L=4.3 MF=1 m=1
-XCF Z OUT sky130_fd_pr__cap_mim_m3_1 W=2.3 L=2.3 MF=1 m=1 ; 2.3 um puts the trim at codes 9 and 10 with the reset's junctions on Y, and the drawn wiring adds about 2.5 fF from OUT and AA into Z
+XCF Z OUT sky130_fd_pr__cap_mim_m3_1 W=2.39 L=2.39 MF=1 m=1 ; 2.39 um puts the trim at codes 10 and 11 with X's junctions on Y, clear of the low codes where ss at 0 C loses its bandwidth; the drawn wiring adds about 2.5 fF from OUT and AA into Z
 XINV2 Z OUT VDDP VSS pixamp_inv2
 XRST2 Z OUT PRSTB pixamp_rstp ; PMOS in the OUT well, so no junction leaks into Z
 XPR2 Z OUT VPR pixamp_pr

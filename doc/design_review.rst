@@ -495,8 +495,8 @@ noise unchanged.
      - low
      - The standard-Vt dummy was drawn and failed: its sidewall junctions conduct about five
        times the lvt device's at zero bias, which doubled the high-pass corner to 35 to 60 Hz
-       at 70 C. The dummy is lvt, and CF is 2.3 um instead of 2.45 um, which brings the trim
-       back to codes 8 to 10.
+       at 70 C. The dummy is lvt, and CF is 2.39 um instead of 2.45 um, which brings the trim
+       to codes 10 and 11.
      - chain (gain after trim, printed high-pass corner) at every corner
    * - LI4
      - The start-up at ss_cold_hv misses on the schematic with either input, from VPR's return at

@@ -1287,7 +1287,7 @@ its switch fully on.
      - the kit's lvt PMOS starts at L=0.35, so there is no half-size lvt dummy, and a standard-Vt
        dummy leaks into Y (below)
    * - CF
-     - 2.3 um square (was 2.45)
+     - 2.3 um square (was 2.45), now 2.39 um (Extraction for sign-off)
      - puts the trim back at codes 9 and 10 after the junctions on Y cost 0.8 dB
 
 The switch and the dummy sit left of the first pseudo-resistor in one n-well, which now runs from
@@ -1745,3 +1745,15 @@ slash. On that extraction ``signoff sim signoff/column.toml chain --corner ff_ho
 1`` gave a high-pass corner of 22.8 Hz and 41.54 dB after trim (code 8), and ``signoff sim
 signoff/column.toml startup --corner ss_cold`` and ``signoff sim signoff/crossings.toml startup
 --corner ss_cold_hv`` were ready at 179.0 and 178.3 us.
+
+- The first clean run of ``make test`` on this extraction failed at ss_cold. At ss and 27 C the
+  gain rises by only about 0.08 dB a code near the target (41.82, 41.97, 42.05 and 42.14 dB at
+  codes 4, 6, 7 and 8), so the 0.3 dB that the double count had taken away moved the trim from
+  code 10 to code 6. At 0 C and 1.62 V code 6 leaves INV1 too little current: 5 kHz droop
+  -4.27 dB (limit -3 dB), upper corner 4.06 kHz, noise 20.5 uVrms, and the column testbench
+  read no row correctly. CF of 2.33, 2.36 and 2.39 um square trimmed to codes 8, 10 and 11 at ss
+  (droop at ss_cold -2.55, -1.98 and -1.87 dB) and to 8, 9 and 10 at tt (``signoff sim
+  signoff/column.toml chain --corner ss_cold,tt --samples 0 -j 2``). CF is 2.39 um, which keeps
+  three codes between the ss trim and the first code that misses. With it the chain trimmed to
+  code 11 at ss_hot and 10 at ff_hot (41.33 to 42.16 dB), the column at ss_cold read all eight
+  rows, and ``signoff run signoff/strip.toml`` passed.

@@ -150,7 +150,7 @@ proc capacitors {} {
     mim 30 18.09 0.34 13.06
     mim 22.74 10.75 7.6 0.77
     mim 4.3 4.3 1.66 4.99 180
-    mim 2.3 2.3 1.66 0.77 180
+    mim 2.39 2.39 1.66 0.77 180
 
     # Top plates come down through metal3 islands kept 1.34 um from every plate.
     foreach {x y} {0.3 10.415  5.96 3.2  5.96 0.9} {
