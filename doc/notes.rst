@@ -1753,7 +1753,7 @@ signoff/column.toml startup --corner ss_cold`` and ``signoff sim signoff/crossin
   -4.27 dB (limit -3 dB), upper corner 4.06 kHz, noise 20.5 uVrms, and the column testbench
   read no row correctly. CF of 2.33, 2.36 and 2.39 um square trimmed to codes 8, 10 and 11 at ss
   (droop at ss_cold -2.55, -1.98 and -1.87 dB) and to 8, 9 and 10 at tt (``signoff sim
-  signoff/column.toml chain --corner ss_cold,tt --samples 0 -j 2``). CF is 2.39 um, which keeps
-  three codes between the ss trim and the first code that misses. With it the chain trimmed to
+  signoff/column.toml chain --corner ss_cold,tt --samples 0 -j 2``). CF is 2.39 um, which puts
+  the ss trim three codes above code 8, the lowest code run here that holds the droop at 0 C. With it the chain trimmed to
   code 11 at ss_hot and 10 at ff_hot (41.33 to 42.16 dB), the column at ss_cold read all eight
   rows, and ``signoff run signoff/strip.toml`` passed.
