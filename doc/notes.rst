@@ -474,6 +474,19 @@ Mismatch
   anti-alias follower (2.8 mV), the row follower and the two line sinks (2.5 mV) and the column
   buffer (1.3 mV), which partly cancel. The margin is thin: a sigma from 30 values is known to
   about 13 %, and the two draws differ by more than that.
+- Over the later changes, which moved the netlist or the trim code of every sample, the chain's
+  sigma read 4.73 mV (drawn pixel), 4.63 mV (new input, signoff's extraction), 4.85 mV (the
+  pixel's own extraction, CF 2.3 um) and 5.55 mV (CF 2.39 um, clean run of ``make test``), and the model
+  testbench's own deck gave 4.54 mV on the last (``signoff sim signoff/column.toml model
+  --corner ss_cold --samples 30 -j 7``). Pooled, these put the design's sigma near 4.8 mV, so the
+  budget holds only in some draws. In the model's split of the last 30 samples the row pixel
+  against the reference pixel gives INV2's level 3.8 mV, the anti-alias follower 2.9 mV and the
+  row follower with the sinks 3.5 mV, and the column buffer adds 1.7 mV. The two followers'
+  parts are anti-correlated (-0.55) and the sum is 4.5 mV. No change outside the pixel reaches
+  the budget with margin: a column buffer with no offset at all would take 0.1 mV off these
+  samples. The row follower (W=4 L=1) and the anti-alias follower's current sources (W=1 L=4)
+  would need about four times their area, which is a redraw of the pixel. The row stays on the
+  pending list with its figure until then.
 
 Layout
 ------
