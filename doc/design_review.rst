@@ -392,7 +392,8 @@ Review of the drawn pixel and the model
 The drawn pixel, its two extractions (the sign-off's and the one with each terminal's own
 junctions), the model and one whole sign-off run on a clean clone were read by one more reviewer,
 who also simulated the pixel's operating point under injected leakage and folded the chain's
-noise spectra at the frame rate.
+noise spectra at the frame rate. A later reading of the README ran the start-up with STIM and the
+bath above VSS (TR6).
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +453,12 @@ noise spectra at the frame rate.
      - A fresh clean run is quoted in the README, and the pending row is gone while CI is within
        30 minutes.
      - .ci/run prints its wall and CPU time
+   * - TR6
+     - STIM or the bath above VSS while the supply ramps or is off: the stimulus switch conducts
+       until VDDD is up, and the start-up misses 200 us.
+     - medium
+     - Stated in the README (Ports, Timing).
+     - none; testbenches hold both at VSS
 
 Review of the leakage-immune input
 ----------------------------------

@@ -18,9 +18,9 @@ switched-capacitor gain.
  CLK, RST_N, TRIM -- sequencer (SystemVerilog) -- kit-cell drivers -- SEL, PCH, PRST, FAST, AZ, AMP, SMP
 ```
 
-The pixel's gain rises with VDDP, about 0.2 dB a trim code at typical, and the reference pixel
-cancels the DC level of a silent pixel chain, so process, temperature, supply and trim shifts
-drop out of OUTP - OUTN.
+The pixel's gain rises with VDDP, about 0.17 dB a trim code near the target at typical and
+0.12 dB at ss, and the reference pixel cancels the DC level of a silent pixel chain, so process,
+temperature, supply and trim shifts drop out of OUTP - OUTN.
 
 ## Ports
 
@@ -28,8 +28,8 @@ drop out of OUTP - OUTN.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V analog supply (1.62 to 1.98 V) and the single ground |
 | VDDD | supply | supply of the sequencer and the switch drivers |
-| E0 to E7 | input | electrode nodes |
-| STIM, STIM_EN | input | test stimulus line and its static enable to every electrode node |
+| E0 to E7 | input | electrode nodes; the bath (the culture's reference electrode) is held at VSS while the supply ramps or is off |
+| STIM, STIM_EN | input | test stimulus line and its static enable to every electrode node; STIM is held at VSS while the supply ramps or is off and carries the test tone only while STIM_EN is asserted |
 | VREF | input | 0.6 V reference of the pixel-supply regulator |
 | IBIAS | input | 1 uA bias current, sourced into the macro |
 | TRIM3 to TRIM0 | input | pixel-supply trim code; gain rises with the code |
@@ -58,8 +58,13 @@ while AMP is asserted; the N half does the reverse.
 After RST_N is released, and after every change of the synchronised TRIM code, the pixels are
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
 During FAST the pseudo-resistor bias VPR sits below its own level by a fixed fraction of VDDP,
-0.44 to 0.45 V with the schematic pixel, and it is back within 5 mV of it 1 to 7 us after FAST
-ends, so the column is ready about 140 to 185 us after the supply ramp.
+0.44 to 0.45 V with the schematic pixel, and it is back within 5 mV of it 1 to 12 us after FAST
+ends, so the column is ready 149 to 177 us after the supply ramp (startup at the four corners and
+the four crossings, clean run named under Using it).
+
+That start-up time holds with the bath and STIM at VSS while the supply ramps or is off, as every
+testbench holds them; with either above VSS then, the column misses the 200 us start-up limit,
+because the stimulus switch conducts until VDDD is up and moves the charge on the electrode.
 
 ## Layout
 
@@ -75,10 +80,10 @@ are from the clean run named below (signoff/strip.toml).
 | strip, four pixels and two dummy end cells | 32.0 um x 145.2 um, 4646.4 um2 | strip (lvs) |
 | DRC, the kit's KLayout deck and Magic | clean, pixel and strip | strip (drc) |
 | LVS, netgen against the schematic | match, pixel and strip | strip (lvs) |
-| extracted wiring, capacitance only | 264.6 fF a pixel, 1096.8 fF the strip | strip (pex) |
+| extracted wiring, capacitance only | 264.0 fF a pixel, 1097.1 fF the strip | strip (pex) |
 | VPR coupling into INV1's and INV2's inputs | 0.034 fF and 0.028 fF (at most 0.05 each) | extracted pixel |
 | PRSTB and PRST coupling into INV1's input | 0.31 fF and 0.19 fF | extracted pixel |
-| gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.76 to 41.77 (tt), 41.61 (ss_cold), 41.87 to 41.88 (ss_hot), 41.21 to 41.22 (ff_hot) dB | strip |
+| gain at 1 kHz after trim, each drawn pixel of the strip (limit 39 to 45 dB) | 41.78 (tt), 41.18 to 41.19 (ss_cold), 41.95 to 41.96 (ss_hot), 41.08 to 41.09 (ff_hot) dB | strip |
 
 The strip testbench puts the four extracted pixels into the column in place of rows 0 to 3. The
 other rows and the reference pixel take the pixel's own extraction with each terminal's own
@@ -90,62 +95,58 @@ strip's rows.
 
 Figures from ngspice: the testbenches named in signoff/column.toml, over the four locked corners
 (tt; ss_cold: ss, 0 C, 1.62 V, passives high; ss_hot: ss, 70 C, 1.62 V, passives high; ff_hot:
-ff, 70 C, 1.98 V, passives low). Every pixel of
-the column, the reference pixel included, is the netlist that signoff extracts from the drawn
-pixel (extracted); the other blocks are schematic with estimated wire loads. Each corner trims at
-27 C and 1.8 V with its own process, as in production. The testbenches that hold the pixel were
-run one at a time at each corner on this version (`signoff sim`, design notes, Input reset in the
-output well); the column testbench ran at tt only, and its rows at the other three corners, with
-stab_colbuf and stab_scamp, are from one run of `make test` on a clean clone of the version
-before the new input. The full table is build/signoff/column/spec/table.md after a run.
+ff, 70 C, 1.98 V, passives low). Every pixel of the column, the reference pixel included, is the
+drawn pixel's extraction with each terminal's own junctions (layout/extract.tcl), which signoff
+checks against the schematic; the other blocks are schematic with estimated wire loads. Each
+corner trims at 27 C and 1.8 V with its own process, as in production. Every figure in this
+section is from the clean run of `make test` on this version named under Using it. The full
+table is build/signoff/column/spec/table.md after a run.
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | testbench |
 |---|---|---|---|---|---|---|
 | rows read correctly at every gain code, whole column with sequencer | 8 | 8 | 8 | 8 | 8 | column |
-| trim code found at 27 C and 1.8 V | | 9 | 10 | 10 | 9 | chain |
-| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 41.94 | 41.61 | 42.17 | 41.36 | chain |
-| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.52 | 12.04 | 9.25 | 8.81 | chain |
-| gain at 5 kHz against 1 kHz | at least -3 dB | -1.39 | -1.95 | -1.83 | -1.21 | chain |
-| upper -3 dB corner (stretch) | 5 to 10 kHz | 8.00 | 6.46 | 6.81 | 8.67 | chain |
-| high-pass corner (printed) | | 4.7 Hz | 3.3 Hz | 27.7 Hz | 32.3 Hz | chain |
-| settling to 1 mV after a row step of 1.38 to 1.51 V (18 dB) | 5.4 us | 1.19 | 1.24 | 1.35 | 1.01 | settle |
-| start-up to ready, VPR included | 200 us | 147.3 | 177.6 | 152.0 | 148.0 | startup |
-| leakage cases: gain after trim, ready, worst of five (column of one pixel) | 39 to 45 dB, 200 us | 41.94, 147.3 | 41.61, 175.6 | 42.18, 148.7 | 41.37, 148.0 | leakage |
-| pixel power from VDDP | 6 uW | 0.119 | | | | column |
-| column power from VDD | 250 uW | 90.5 | | | | column |
+| trim code found at 27 C and 1.8 V | | 10 | 11 | 11 | 10 | chain |
+| gain, pixel input to column buffer, 1 kHz, after trim | 39 to 45 dB | 41.94 | 41.45 | 42.16 | 41.33 | chain |
+| input-referred noise, 300 Hz to 5 kHz (.noise) | 25 uVrms | 8.39 | 10.98 | 9.20 | 9.09 | chain |
+| gain at 5 kHz against 1 kHz | at least -3 dB | -1.40 | -1.87 | -1.85 | -1.23 | chain |
+| upper -3 dB corner (stretch) | 5 to 10 kHz | 7.97 | 6.65 | 6.77 | 8.61 | chain |
+| high-pass corner (printed) | | 4.6 Hz | 3.3 Hz | 19.0 Hz | 22.5 Hz | chain |
+| settling to 1 mV after a row step of 1.37 to 1.48 V (18 dB) | 5.4 us | 1.19 | 1.24 | 1.34 | 1.01 | settle |
+| start-up to ready, VPR included | 200 us | 150.0 | 177.0 | 152.0 | 150.0 | startup |
+| leakage cases: gain after trim, ready, worst of five (column of one pixel) | 39 to 45 dB, 200 us | | | 42.17, 152.0 | 41.34, 150.0 | leakage |
+| pixel power from VDDP (uW) | 6 uW at tt | 0.160 | 0.030 | 0.206 | 0.884 | column |
+| column power from VDD (uW) | 250 uW at tt | 90.8 | 82.5 | 81.5 | 102.1 | column |
 | phase margin: column buffer (deg) | 45 | 78.8 | 84.9 | 80.9 | 70.9 | stab_colbuf |
 | phase margin: SC amplifier halves, every gain code (deg) | 45 | 79.9 | 83.0 | 81.7 | 77.5 | stab_scamp |
-| phase margin: regulator at codes 0 and 15 (deg) | 45 | 68.7 | 67.8 | 66.8 | 81.6 | stab_preg |
+| phase margin: regulator at codes 0 and 15 (deg) | 45 | 68.3 | 68.0 | 66.5 | 81.2 | stab_preg |
 | phase margin: pseudo-resistor bias, FAST on and off (deg) | 45 | 78.7 | 79.8 | 79.3 | 77.7 | stab_prbias |
 
 Every diffusion on INV1's input lies in the well on INV1's output, so no junction leaks into
-it, and INV1 sits within 0.02 mV of its trip point at every corner (chain prints
+it, and INV1 sits within 0.03 mV of its trip point at every corner (chain prints
 inv1_out_minus_in_mv). The leakage testbench scales every n+ or p+ junction of the pixel to a
-third and to three times the kit's current, and each case keeps the trim code, the gain within
-0.002 dB and the start-up time of the kit's own case. Magic's ext2spice, as signoff runs it,
-gives the reset dummy, whose source and drain share INV1's input, the diffusion of the whole
-node. That moves the high-pass corner at 70 C (32.3 Hz at ff_hot, about 22 Hz with each
-terminal's own junctions from layout/extract.tcl) but no row.
+third and to three times the kit's current at ss_hot and ff_hot, and each case keeps the trim
+code, the gain within 0.004 dB and the start-up time of the kit's own case. Signoff's own
+extraction gives the reset dummy, whose source and drain share INV1's input, the diffusion of the
+whole node; on it the high-pass corner at ff_hot read 32.3 Hz with CF at 2.3 um, over the
+architecture's 30 Hz budget, hence the extraction with each terminal's own junctions (design
+notes, Extraction for sign-off).
 
 The mismatch run takes 30 fixed-seed samples at ss_cold, each trimmed on its own (chain). All 30
 keep every row within 37 to 47 dB and COL inside the column buffer's input range, against the
-limit of 28, and the sigma of COLB - REFL over the samples is 4.63 mV against the architecture's
-budget of 5 mV (one run on this version). Each sample's trim decks and its measurement deck see
-one mismatch draw: the chain testbench repeats the trim's operating point and compares COLB -
-REFL in both decks.
+limit of 28. The sigma of COLB - REFL over the samples is 5.55 mV, over the architecture's
+budget of 5 mV, which stays on the pending list (design notes, Mismatch). Each sample's trim
+decks and its measurement deck see one mismatch draw: the chain testbench repeats the trim's
+operating point and compares COLB - REFL in both decks.
 
-The untrimmed gain at code 8 spreads from 41.76 dB (ff) to 41.83 dB (ss) at 27 C. The column
-power is 81 to 101 uW at the other corners (column, version before the new input, not a limit
-there).
+The untrimmed gain at code 8 spreads from 41.59 dB (tt) to 41.65 dB (ss) at 27 C.
 
 Beside the locked corners, signoff/crossings.toml runs the start-up and the four loops at four
 crossings that the specification's ranges allow: ss at 0 C and 1.98 V, ff at 70 C and 1.62 V with
 the passives low, ss at 0 C and 1.62 V with the passives low, and ff at 70 C and 1.98 V with the
-passives high. Every loop keeps at least 64.9 deg of phase margin there (make test, version
-before the new input). The column is ready at 185.0 us (ss_cold_hv), 147.3 us (ff_hot_lv),
-174.3 us (ss_cold_rlow) and 150.0 us (ff_hot_rhigh) on signoff's own extraction. The pixel
-chain (gain, noise, droop) held at every crossing in a run on the schematic, before the pixel was
-drawn; the figures are in the design notes.
+passives high. Every loop keeps at least 65.2 deg of phase margin there, and the column is
+ready at 177.0 us (ss_cold_hv), 148.7 us (ff_hot_lv), 176.3 us (ss_cold_rlow) and 150.0 us
+(ff_hot_rhigh). The pixel chain (gain, noise, droop) held at every crossing in a run on the
+schematic, before the pixel was drawn; the figures are in the design notes.
 
 The rows that are not met yet, and every part not built yet, are listed in signoff/pending.
 
@@ -162,17 +163,17 @@ model) compares it with the transistor chain at the chain's own trim code. The d
 
 | figure | limit | tt | ss_cold | ss_hot | ff_hot | from |
 |---|---|---|---|---|---|---|
-| model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.004 | 0.001 | 0.002 | 0.012 | model |
-| input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.53 | 12.05 | 9.26 | 8.85 | model |
-| input-referred noise as the ADC samples it, 6 dB code, estimate (uVrms) | | 11.78 | 15.44 | 12.25 | 11.97 | model |
+| model against transistors, 1 kHz gain, worst row (dB) | 0.5 | 0.002 | 0.001 | 0.002 | 0.013 | model |
+| input-referred noise, 300 Hz to 5 kHz (uVrms) | | 8.40 | 10.99 | 9.21 | 9.13 | model |
+| input-referred noise as the ADC samples it, 6 dB code, estimate (uVrms) | | 11.48 | 14.31 | 12.10 | 12.25 | model |
 
-The figures from the model alone are the noise by source (INV1 7.06, VDDP 4.76, INV2 to the
-buffer 0.48, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
-yield, which has not been rerun since the new input. `make array-yield` draws 20,000 pixels from
-the model's block figures over the 30 mismatch samples at ss_cold, trims each column of eight as
-production does, and judges each pixel at its column's code. In one run (seed 1) every pixel was
-within 37 to 47 dB (41.25 to 41.78 dB) with COL inside the buffer's input range. The gain figures in the model row are from one run of the model
-testbench at each corner on the extracted pixel; the design notes name the runs.
+The figures from the model alone are the noise by source (INV1 6.72, VDDP 5.01, INV2 to the
+buffer 0.47, bias lines 0.34 and the pseudo-resistors 0.02 uVrms at tt) and the full-array
+yield. `make array-yield` draws 20,000 pixels from the model's block figures over the 30
+mismatch samples at ss_cold, trims each column of eight as production does, and judges each
+pixel at its column's code. In its one run (seed 1), on the pixel before the new input and not
+rerun since, every pixel was within 37 to 47 dB (41.25 to 41.78 dB) with COL inside the buffer's
+input range. The other figures of this section are from the clean run named below.
 
 The sampled noise folds the model's spectrum at the frame rate and adds the kT/C of the SC
 amplifier and of the ADC's arrays. It gates nothing. The design notes (Model, Noise as sampled)
@@ -191,19 +192,18 @@ give its parts at every gain code, the runs that made them and what the estimate
 
 The three tone targets are recorded runs outside CI, at typical on the extracted pixel, with
 their results in the design notes (Production tone measurement). They run their own
-whole-column transients, up to three at once, into build/tone. In the recorded runs the tone
+whole-column transients, up to three at once, into build/tone. They were recorded on the pixel
+before the new input and before CF 2.39 um, and have not been rerun since. In those runs the tone
 search chose code 9, as the .ac search did, and read 0.04 to 0.05 dB below the .ac gain at every
 code. After TRIM moved from 7 to 8 on the pins, with no RST_N pulse, the sequencer re-armed PRST
 and the tone read 41.86 dB against 41.84 dB from .ac. A 5 kHz tone at the in-band full scale gave
 5.0 % THD, almost all second harmonic from the anti-alias follower's slew, with no limit on it.
 
-On 8 cores `make test` took 67 minutes of wall time and 375 CPU-minutes in the clean run of this
-version (4011 s, 22248 s user and 264 s system CPU; .ci/run prints both). The previous recorded
-run of nearly the same testbenches took 30 minutes and 176 CPU-minutes; the model testbench and
-the INV1 fault add about 20 CPU-minutes here, and every older testbench took about twice as long
-as in that run (the whole column 20 minutes a corner, each mismatch sample of the chain 3
-minutes). This is over the specification's aim of 30 minutes, and on 2 cores the run would take
-about three hours, so the CI time stands on the pending list (ci_time).
+On 8 cores `make test` took 40 minutes of wall time and 262 CPU-minutes in the clean run of this
+version, on a clean clone on an otherwise idle machine (2370 s, 15551 s user and 160 s system CPU;
+.ci/run prints both). Signoff's own steps took 1630 s (column testbenches), 149 s (column faults),
+489 s (crossings) and 96 s (strip). This is over the specification's aim of 30 minutes, and on 2
+cores the run would take over two hours, so the CI time stands on the pending list (ci_time).
 
 The sign-off needs `signoff`, which the project does not contain: it is the team's sign-off tool,
 installed on the build machine. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
