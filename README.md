@@ -59,8 +59,8 @@ After RST_N is released, and after every change of the synchronised TRIM code, t
 held in reset (PRST) for one frame and their high-pass filters run fast (FAST) for four slots.
 During FAST the pseudo-resistor bias VPR sits below its own level by a fixed fraction of VDDP,
 0.44 to 0.45 V with the schematic pixel, and it is back within 5 mV of it 1 to 12 us after FAST
-ends, so the column is ready 149 to 177 us after the supply ramp (startup at the four corners and
-the four crossings, clean run named under Using it).
+ends, so the column is ready 149 to 177 us after the supply ramp (startup on the extracted pixel
+at the four corners and the four crossings, clean run named under Using it).
 
 That start-up time holds with the bath and STIM at VSS while the supply ramps or is off, as every
 testbench holds them; with either above VSS then, the column misses the 200 us start-up limit,
